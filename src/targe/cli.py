@@ -1,0 +1,35 @@
+"""targe draw | retarget | char | views | compare | block (the commands built so far)."""
+import argparse
+import sys
+import time
+
+from .errors import TargeError
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="targe")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    d = sub.add_parser("draw", help="draw source cells in a template and write their views")
+    d.add_argument("cells", nargs="+")
+    d.add_argument("--template", default="templates/t8.toml")
+    d.add_argument("--out", default="build")
+    d.add_argument("--only", action="append", choices=["gds", "lef", "cdl", "record"])
+    args = ap.parse_args(argv)
+    try:
+        if args.cmd == "draw":
+            from . import build
+            for name in args.cells:
+                t0 = time.perf_counter()
+                cell, stick, sch = build.draw(name, args.template)
+                cmd = f"targe draw {name} --template {args.template}"
+                build.write_views(cell, stick, sch, args.out, cmd, args.only)
+                print(f"{cell.name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um "
+                      f"({time.perf_counter() - t0:.2f} s)")
+    except TargeError as exc:
+        print(f"targe: error: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

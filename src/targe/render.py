@@ -1,0 +1,484 @@
+"""render(stick model, template): every column placed in x by compaction, every track in y by the
+template, then rectangles: diffusion, gates with end caps, licon1 and mcon, li1 wires, poly contacts
+with npc, implants and nwell by the template's edges, the standard-cell marker, the boundary, rails
+and pin labels.
+"""
+import math
+from dataclasses import dataclass
+
+from . import compact
+from .cell import Cell, PinShape
+from .draw import Gate, Region
+from .errors import DrawError, SchematicError
+
+# Feature classes and the rule that spaces each pair of them (symmetric).
+DIFFS = ("ndiff", "pdiff", "ptap", "ntap")
+_PAIRS = {}
+
+
+def _pair(a, b, rule):
+    _PAIRS[(a, b)] = rule
+    _PAIRS[(b, a)] = rule
+
+
+for _a in DIFFS:
+    for _b in DIFFS:
+        _pair(_a, _b, "diff.space")
+    _pair("poly", _a, "poly.diff_space" if _a.endswith("diff") else "poly.tap_space")
+_pair("poly", "poly", "poly.space")
+for _a in ("dcon", "pcon"):
+    for _b in ("dcon", "pcon"):
+        _pair(_a, _b, "licon.space")
+_pair("dcon", "poly", "licon.gate_space")
+_pair("pcon", "ndiff", "licon.polycon_diff_space")
+_pair("pcon", "ntap", "licon.polycon_diff_space")
+_pair("pcon", "ptap", "licon.polycon_diff_space")
+_pair("pcon", "pdiff", "licon.polycon_pdiff_space")
+_pair("li1", "li1", "li1.space")
+_pair("mcon", "mcon", "mcon.space")
+_pair("met1", "met1", "met1.space")
+_pair("via", "via", "via.space")
+_pair("met2", "met2", "met2.space")
+
+DRAWN = {"ndiff": "diff", "pdiff": "diff", "ptap": "tap", "ntap": "tap", "poly": "poly",
+         "dcon": "licon1", "pcon": "licon1", "li1": "li1", "mcon": "mcon", "met1": "met1",
+         "via": "via", "met2": "met2"}
+MERGING = ("poly", "li1", "met1", "met2")   # same-net shapes on these may touch and merge
+
+
+def rules_used():
+    """Every rule name the compactor asks the table for (tested against rules/sky130.toml)."""
+    names = set(_PAIRS.values())
+    names |= {"licon.size", "licon.diff_enclosure", "licon.diff_enclosure_end", "licon.tap_enclosure_end",
+              "licon.poly_enclosure", "licon.poly_enclosure_end", "licon.gate_space", "li1.width",
+              "li1.licon_enclosure_end", "poly.endcap", "poly.space", "diff.gate_overhang",
+              "mcon.size", "finger.nfet_min", "finger.pfet_min", "finger.nfet_01v8_min"}
+    return sorted(names)
+
+
+@dataclass
+class Feature:
+    cls: str
+    x0: int         # offsets from the column (or span end) centre
+    x1: int
+    y0: int
+    y1: int
+    net: str
+    owner: str
+    col: str = None          # column features
+    span: tuple = None       # (col_a, col_b) for span features; x0 from a, x1 from b
+
+    @property
+    def name(self):
+        where = self.col if self.col else f"{self.span[0]}..{self.span[1]}"
+        return f"{self.cls}[{self.net or '-'}]@{where}"
+
+
+def _ygap(a, b):
+    return max(a.y0 - b.y1, b.y0 - a.y1)
+
+
+class Renderer:
+    def __init__(self, stick, devices, template, rules, name):
+        self.s, self.t, self.R, self.name = stick, template, rules, name
+        self.devices = {d.name: d for d in devices}
+        self.features = []
+        self.strip_y = {}
+        self.region_li = {}     # (strip, col) -> (y0, y1) of the li1 over its contacts
+        self.region_cons = {}   # (strip, col) -> [licon y0 ...]
+        self.gate_poly = {}     # (col, net) -> [y0, y1] hull of the poly on that column
+        r = rules
+        self.L = None
+        self.lc = r.nm("licon.size")
+        self.hl = self.lc // 2
+
+    # -- checks against the schematic ----------------------------------------------------------
+    def check_devices(self):
+        s = self.s
+        fingers = {}
+        for st in s.strips:
+            if st.kind != "fet":
+                continue
+            for i, it in enumerate(st.items):
+                if not isinstance(it, Gate):
+                    continue
+                d = self.devices.get(it.device)
+                where = f"{s.cell} strip {st.name} gate on {it.col}"
+                if d is None:
+                    raise DrawError(f"device '{it.device}' is not an instance of the schematic", item=where)
+                want = "N" if d.type == "n" else "P"
+                if st.band != want:
+                    raise DrawError(f"{d.name} is a {d.model} but stands in the {st.band} band", item=where)
+                left, right = st.items[i - 1].net, st.items[i + 1].net
+                if {left, right} != {d.drain, d.source}:
+                    raise DrawError(f"{d.name} touches {left} and {right}; the schematic gives "
+                                    f"{d.drain} and {d.source}", item=where)
+                fingers[d.name] = fingers.get(d.name, 0) + 1
+        for d in self.devices.values():
+            if fingers.get(d.name, 0) != d.nf:
+                raise DrawError(f"{d.name} has {d.nf} finger(s) in the schematic and "
+                                f"{fingers.get(d.name, 0)} drawn", item=s.cell)
+
+    # -- y of every strip ---------------------------------------------------------------------
+    def strip_extent(self, st):
+        t = self.t
+        if st.kind == "ptap":
+            return t.ptap.y0, t.ptap.y1
+        if st.kind == "ntap":
+            return t.ntap.y0, t.ntap.y1
+        widths = {self.devices[it.device].w for it in st.items if isinstance(it, Gate)}
+        if len(widths) != 1:
+            raise DrawError("all fingers of one strip must be equally wide", item=f"{self.s.cell} strip {st.name}")
+        w = widths.pop()
+        band = t.bands[st.band]
+        if w > band.height:
+            raise DrawError(f"finger width {w} nm exceeds the {st.band} band ({band.height} nm)",
+                            item=f"{self.s.cell} strip {st.name}")
+        # Anchored at the channel side: short gates to the poly contacts.
+        return (band.y1 - w, band.y1) if st.band == "N" else (band.y0, band.y0 + w)
+
+    def contact_rows(self, st, region, y0, y1):
+        """licon y positions in a region: enclosed by the diffusion, clear of other nets' rails."""
+        R, t = self.R, self.t
+        enc = R.nm("licon.tap_enclosure_end") if st.kind != "fet" else R.nm("licon.diff_enclosure_end")
+        lo, hi = y0 + enc, y1 - enc
+        keep = R.nm("li1.space") + R.nm("li1.licon_enclosure_end")
+        rail_half = t.rail_li1 // 2
+        if region.net != "VGND":
+            lo = max(lo, rail_half + keep)
+        if region.net != "VPWR":
+            hi = min(hi, t.height - rail_half - keep)
+        pitch = self.lc + R.nm("licon.space")
+        n = (hi - lo + R.nm("licon.space")) // pitch if hi - lo >= self.lc else 0
+        if n < 1:
+            raise DrawError(f"no room for a contact on {region.net}", item=f"{self.s.cell} strip {st.name} {region.col}")
+        used = n * self.lc + (n - 1) * R.nm("licon.space")
+        start = lo + ((hi - lo - used) // 2 // 5) * 5
+        return [start + k * pitch for k in range(n)]
+
+    # -- features ------------------------------------------------------------------------------
+    def add(self, **kw):
+        self.features.append(Feature(**kw))
+
+    def build(self):
+        s, t, R = self.s, self.t, self.R
+        hl = self.hl
+        li_end = R.nm("li1.licon_enclosure_end")
+        endcap = R.nm("poly.endcap")
+        for st in s.strips:
+            y0, y1 = self.strip_extent(st)
+            self.strip_y[st.name] = (y0, y1)
+            dcls = {"fet": "ndiff" if st.band == "N" else "pdiff", "ptap": "ptap", "ntap": "ntap"}[st.kind]
+            first, last = st.items[0], st.items[-1]
+            enc = R.nm("licon.diff_enclosure") if st.kind == "fet" else 0
+            if st.kind == "fet":
+                self.add(cls=dcls, x0=-(hl + enc), x1=hl + enc, y0=y0, y1=y1, net=None, owner=st.name,
+                         span=(first.col, last.col))
+            else:
+                self.add(cls=dcls, x0=-hl, x1=hl, y0=y0, y1=y1, net=first.net, owner=st.name, col=first.col)
+            for it in st.items:
+                if isinstance(it, Region) and it.contact:
+                    rows = self.contact_rows(st, it, y0, y1)
+                    self.region_cons[(st.name, it.col)] = rows
+                    for cy in rows:
+                        self.add(cls="dcon", x0=-hl, x1=hl, y0=cy, y1=cy + self.lc, net=it.net,
+                                 owner=st.name, col=it.col)
+                    ly0, ly1 = rows[0] - li_end, rows[-1] + self.lc + li_end
+                    self.region_li[(st.name, it.col)] = (ly0, ly1)
+                    self.add(cls="li1", x0=-hl, x1=hl, y0=ly0, y1=ly1, net=it.net, owner=st.name, col=it.col)
+                elif isinstance(it, Gate):
+                    d = self.devices[it.device]
+                    key = (it.col, d.gate)
+                    lo, hi = y0 - endcap, y1 + endcap
+                    g = self.gate_poly.setdefault(key, [lo, hi, d.l])
+                    g[0], g[1] = min(g[0], lo), max(g[1], hi)
+        # Poly contacts and links join their gates' poly columns.
+        pc = t.polycon_y
+        pad_x = hl + R.nm("licon.poly_enclosure")
+        pad_y = hl + R.nm("licon.poly_enclosure_end")
+        for p in s.polycons:
+            self.add(cls="pcon", x0=-hl, x1=hl, y0=pc - hl, y1=pc + hl, net=p.net, owner="pcon:" + p.col, col=p.col)
+            self.add(cls="poly", x0=-pad_x, x1=pad_x, y0=pc - pad_y, y1=pc + pad_y, net=p.net, owner="poly", col=p.col)
+            li_x = hl + li_end
+            self.add(cls="li1", x0=-li_x, x1=li_x, y0=pc - hl, y1=pc + hl, net=p.net, owner="li", col=p.col)
+        for link in s.polylinks:
+            a, b = sorted(link.cols, key=s.index)
+            gcol = link.cols[0]
+            key = (gcol, link.net)
+            if key not in self.gate_poly:
+                raise DrawError(f"poly link {link.net} starts on {gcol}, where no gate of {link.net} stands",
+                                item=s.cell)
+            g = self.gate_poly[key]
+            g[0], g[1] = min(g[0], pc - pad_y), max(g[1], pc + pad_y)
+            half = max(g[2] // 2, 0)
+            self.add(cls="poly", x0=-half, x1=half, y0=pc - pad_y, y1=pc + pad_y, net=link.net, owner="poly",
+                     span=(a, b))
+        for (col, net), (lo, hi, length) in self.gate_poly.items():
+            self.add(cls="poly", x0=-(length // 2), x1=length // 2, y0=lo, y1=hi, net=net, owner="gate:" + col, col=col)
+        # li1 wires and pins.
+        lw = R.nm("li1.width") // 2
+        for w in s.vwires:
+            ys = [self.anchor(w, e) for e in w.ends]
+            self.add(cls=w.layer, x0=-lw, x1=lw, y0=min(y[0] for y in ys), y1=max(y[1] for y in ys),
+                     net=w.net, owner="li", col=w.col)
+        for w in s.hwires:
+            y = t.track(w.track).y
+            self.add(cls=w.layer, x0=-lw, x1=lw, y0=y - lw, y1=y + lw, net=w.net, owner="li", span=tuple(w.cols))
+        for p in s.pins:
+            y = t.track(p.track).y
+            self.add(cls="li1", x0=-lw, x1=lw, y0=y - lw, y1=y + lw, net=p.net, owner="li", col=p.col)
+
+    def anchor(self, w, end):
+        t = self.t
+        if end == "rail":
+            if w.net == "VGND":
+                return (-(t.rail_li1 // 2), t.rail_li1 // 2)
+            if w.net == "VPWR":
+                return (t.height - t.rail_li1 // 2, t.height + t.rail_li1 // 2)
+            raise DrawError(f"net {w.net} has no rail", item=f"{self.s.cell} wire on {w.col}")
+        if end.startswith("strip:"):
+            key = (end[6:], w.col)
+            if key not in self.region_li:
+                raise DrawError(f"strip {end[6:]} has no contacted region on {w.col}",
+                                item=f"{self.s.cell} wire {w.net}")
+            return self.region_li[key]
+        if end.startswith("track:"):
+            y = t.track(end[6:]).y
+            return (y - self.R.nm("li1.width") // 2, y + self.R.nm("li1.width") // 2)
+        if end == "polycon":
+            return (t.polycon_y - self.hl, t.polycon_y + self.hl)
+        raise DrawError(f"unknown wire end '{end}'", item=f"{self.s.cell} wire {w.net}")
+
+    # -- constraints ---------------------------------------------------------------------------
+    def graph(self):
+        s, R = self.s, self.R
+        g = compact.Graph(list(s.columns), cell=s.cell)
+        idx = s.index
+        for st in s.strips:
+            if st.kind != "fet":
+                continue
+            for left, right in zip(st.items, st.items[1:]):
+                gate, region = (right, left) if isinstance(right, Gate) else (left, right)
+                L = self.devices[gate.device].l
+                if region.contact:
+                    d = L // 2 + R.nm("licon.gate_space") + self.hl
+                else:
+                    d = L // 2 + int(math.ceil(R.nm("poly.space") / 2 / 5) * 5)
+                g.at_least(left.col, right.col, d, f"{st.name}: {left.col} to {right.col}")
+            # Diffusion overhang of the end gates (poly.7).
+            first_gate, last_gate = st.items[1], st.items[-2]
+            L = self.devices[first_gate.device].l
+            ext = R.nm("diff.gate_overhang") + L // 2 - self.hl - R.nm("licon.diff_enclosure")
+            g.at_least(st.items[0].col, first_gate.col, ext, f"{st.name}: diffusion overhang")
+            g.at_least(last_gate.col, st.items[-1].col, ext, f"{st.name}: diffusion overhang")
+        cols = [f for f in self.features if f.col]
+        spans = [f for f in self.features if f.span]
+        for f in spans:
+            g.at_least(f.span[0], f.span[1], 0, f"{f.name}: runs left to right")
+        for i, a in enumerate(cols):
+            for b in cols[i + 1:]:
+                if a.col == b.col:
+                    self.same_column(a, b)
+                    continue
+                s_ = self.space(a, b)
+                if s_ is None:
+                    continue
+                if idx(a.col) > idx(b.col):
+                    a, b = b, a
+                g.at_least(a.col, b.col, s_ + a.x1 - b.x0, f"{a.name} | {b.name} ({self.rule(a, b)})")
+        for sp in spans:
+            ia, ib = idx(sp.span[0]), idx(sp.span[1])
+            members = self.span_members(sp)
+            for f in cols:
+                s_ = self.space(sp, f)
+                if s_ is None:
+                    continue
+                ic = idx(f.col)
+                why = f"{sp.name} | {f.name} ({self.rule(sp, f)})"
+                if ic > ib:
+                    g.at_least(sp.span[1], f.col, s_ + sp.x1 - f.x0, why)
+                elif ic < ia:
+                    g.at_least(f.col, sp.span[0], s_ + f.x1 - sp.x0, why)
+                elif f.col not in members:
+                    raise DrawError(f"{f.name} stands inside {sp.name} and is too close to it in y "
+                                    f"({self.rule(sp, f)})", item=s.cell)
+            for other in spans:
+                if other is sp:
+                    continue
+                s_ = self.space(sp, other)
+                if s_ is None:
+                    continue
+                oa, ob = idx(other.span[0]), idx(other.span[1])
+                if oa > ib:
+                    g.at_least(sp.span[1], other.span[0], s_ + sp.x1 - other.x0,
+                               f"{sp.name} | {other.name} ({self.rule(sp, other)})")
+                elif ob < ia:
+                    pass  # the mirrored pair adds it
+                else:
+                    raise DrawError(f"{sp.name} and {other.name} overlap in x and are too close in y "
+                                    f"({self.rule(sp, other)})", item=s.cell)
+        # Cell edges: half of each layer's spacing, so that any neighbour keeping the same abuts.
+        for f in self.features:
+            halo = self.halo(f.cls)
+            left, right = (f.col, f.col) if f.col else f.span
+            g.at_least(compact.LEFT, left, halo - f.x0, f"{f.name}: left edge ({self.R.cite(self.edge_rule(f.cls))})")
+            g.at_least(right, compact.RIGHT, halo + f.x1, f"{f.name}: right edge ({self.R.cite(self.edge_rule(f.cls))})")
+        g.pins = sorted({p.col for p in s.pins}, key=idx)
+        g.wires = [tuple(w.cols) for w in s.hwires] + [tuple(sorted(l.cols, key=idx)) for l in s.polylinks]
+        g.mirrors = list(s.mirrors)
+        return g
+
+    def span_members(self, sp):
+        """Columns whose features belong to this span (a strip's own items, a wire's ends)."""
+        members = set(sp.span)
+        for st in self.s.strips:
+            if st.name == sp.owner:
+                members |= {it.col for it in st.items}
+        return members
+
+    def rule(self, a, b):
+        return _PAIRS.get((a.cls, b.cls))
+
+    def space(self, a, b):
+        """The least x distance a and b need, or None where they do not interact."""
+        rule = _PAIRS.get((a.cls, b.cls))
+        if rule is None:
+            return None
+        if a.owner == b.owner and not a.owner.startswith(("li", "poly", "gate")):
+            return None
+        if a.net and a.net == b.net and DRAWN[a.cls] == DRAWN[b.cls] and DRAWN[a.cls] in MERGING:
+            return None
+        s_ = self.R.nm(rule)
+        if _ygap(a, b) >= s_:
+            return None
+        return s_
+
+    def same_column(self, a, b):
+        rule = _PAIRS.get((a.cls, b.cls))
+        if rule is None or a.owner == b.owner and not a.owner.startswith(("li", "poly", "gate")):
+            return
+        if a.net and a.net == b.net and DRAWN[a.cls] == DRAWN[b.cls] and DRAWN[a.cls] in MERGING:
+            return
+        if a.cls in ("dcon",) and b.cls == "poly" or b.cls == "dcon" and a.cls == "poly":
+            # a gate's own contacts stand on other columns; a contact under a poly of its column is a fault
+            pass
+        if _ygap(a, b) < self.R.nm(rule):
+            raise DrawError(f"{a.name} and {b.name} share column {a.col} and are closer in y than "
+                            f"{self.R.cite(rule)}", item=self.s.cell)
+
+    def edge_rule(self, cls):
+        return _PAIRS[(cls, cls)]
+
+    def halo(self, cls):
+        return int(math.ceil(self.R.nm(self.edge_rule(cls)) / 2 / 5) * 5)
+
+    # -- geometry ------------------------------------------------------------------------------
+    def emit(self, pos, width):
+        s, t, R = self.s, self.t, self.R
+        H = t.height
+        cell = Cell(self.name, s.cell, t, width, H, s.kind)
+        cell.columns = {c: pos[c] for c in s.columns}
+
+        def x(col):
+            return pos[col]
+
+        for f in self.features:
+            if f.col:
+                x0, x1 = x(f.col) + f.x0, x(f.col) + f.x1
+            else:
+                x0, x1 = x(f.span[0]) + f.x0, x(f.span[1]) + f.x1
+            cell.add(DRAWN[f.cls], x0, f.y0, x1, f.y1, f.net)
+        # Rails: li1 and met1 across the cell, mcon on every site.
+        for net, yc in (("VGND", 0), ("VPWR", H)):
+            cell.add("li1", 0, yc - t.rail_li1 // 2, width, yc + t.rail_li1 // 2, net)
+            cell.add("met1", 0, yc - t.rail_met1 // 2, width, yc + t.rail_met1 // 2, net)
+            mc = R.nm("mcon.size") // 2
+            xm = t.mcon_x0
+            while xm + mc <= width:
+                cell.add("mcon", xm - mc, yc - mc, xm + mc, yc + mc, net)
+                xm += t.mcon_pitch
+            cell.add("met1.pin", 0, yc - t.rail_met1 // 2, width, yc + t.rail_met1 // 2, net)
+            cell.label("met1.label", net, t.pin_x0, yc)
+        ov = t.nwell_overhang
+        cell.add("nwell", -ov, t.nwell.y0, width + ov, t.nwell.y1)
+        if s.kind == "tap":
+            for b in t.tap_psdm:
+                cell.add("psdm", 0, b.y0, width, b.y1)
+            for b in t.tap_nsdm:
+                cell.add("nsdm", 0, b.y0, width, b.y1)
+        else:
+            cell.add("nsdm", 0, t.nsdm.y0, width, t.nsdm.y1)
+            cell.add("psdm", 0, t.psdm.y0, width, t.psdm.y1)
+            if s.polycons:
+                cell.add("npc", 0, t.npc.y0, width, t.npc.y1)
+            # Body terminals: VPB on the nwell, VNB on the substrate (the kit's label layers).
+            cell.add("nwell.pin", -ov, t.nwell.y0, width + ov, t.nwell.y1, "VPB")
+            cell.label("nwell.label", "VPB", t.pin_x0, H)
+            hm = R.nm("mcon.size") // 2
+            cell.add("pwell.pin", t.pin_x0 - hm, -hm, t.pin_x0 + hm, hm, "VNB")
+            cell.label("pwell.label", "VNB", t.pin_x0, 0)
+        if t.hvtp is not None:
+            cell.add("hvtp", 0, t.hvtp.y0, width, t.hvtp.y1)
+        cell.add("areaid.standardc", 0, 0, width, H)
+        cell.add("prBoundary", 0, 0, width, H)
+        # Signal pins: the pin shape on the grid point and the label at its centre.
+        lw = R.nm("li1.width") // 2
+        for p in s.pins:
+            y = t.track(p.track).y
+            cell.add("li1.pin", x(p.col) - lw, y - lw, x(p.col) + lw, y + lw, p.net)
+            cell.label("li1.label", p.net, x(p.col), y)
+        self.check_rails(cell)
+        return cell
+
+    def check_rails(self, cell):
+        """li1 of another net must clear the li1 rails by li.3 (tracks and contacts are placed so)."""
+        t, space = self.t, self.R.nm("li1.space")
+        for r in cell.on("li1"):
+            if r.net in (None, "VGND") or r.x1 - r.x0 == cell.width:
+                continue
+            if r.y0 - t.rail_li1 // 2 < space:
+                raise DrawError(f"li1 of {r.net} at y {r.y0} nm is closer to the VGND rail than "
+                                f"{self.R.cite('li1.space')}", item=self.s.cell)
+        for r in cell.on("li1"):
+            if r.net in (None, "VPWR") or r.x1 - r.x0 == cell.width:
+                continue
+            if t.height - t.rail_li1 // 2 - r.y1 < space:
+                raise DrawError(f"li1 of {r.net} at y {r.y1} nm is closer to the VPWR rail than "
+                                f"{self.R.cite('li1.space')}", item=self.s.cell)
+
+
+def render(stick, devices, template, rules, name=None, ports=None):
+    """Place and draw a stick model in a template; devices are the schematic's (or the plan's)."""
+    stick.validate()
+    name = name or template.cell_name(stick.cell)
+    r = Renderer(stick, devices, template, rules, name)
+    r.check_devices()
+    r.build()
+    graph = r.graph()
+    pos, width = compact.solve(graph, template.pin_x0, template.pin_x_pitch, template.site_width)
+    cell = r.emit(pos, width)
+    cell.devices = list(devices)
+    cell.ports = list(ports or [])
+    _pins(cell, stick)
+    return cell, graph
+
+
+def _pins(cell, stick):
+    """Pin records for the LEF: signal pins take all li1 of their net; rails and wells as the kit's."""
+    t = cell.template
+    signal = {p.net for p in stick.pins}
+    directions = {}
+    for net in signal:
+        directions[net] = "INPUT"
+    for d in cell.devices:
+        for net in (d.drain, d.source):
+            if net in signal:
+                directions[net] = "OUTPUT"
+    for net in sorted(signal):
+        rects = [r for r in cell.on("li1") if r.net == net]
+        cell.pins[net] = PinShape(net, directions[net], "SIGNAL", rects)
+    for net, use in (("VPWR", "POWER"), ("VGND", "GROUND")):
+        cell.pins[net] = PinShape(net, "INOUT", use, [r for r in cell.on("met1") if r.net == net])
+    if stick.kind != "tap":
+        cell.pins["VPB"] = PinShape("VPB", "INOUT", "POWER", [r.on("nwell") for r in cell.on("nwell.pin")])
+        cell.pins["VNB"] = PinShape("VNB", "INOUT", "GROUND", [])

@@ -1,0 +1,41 @@
+# TARGE
+
+TARGE retargets dual-rail and pass-transistor standard cells on SKY130. A cell is drawn once, as
+Python on TARGE's geometry core, in the source template t8 (2.72 um rows that abut
+sky130_fd_sc_hd); TARGE re-emits it, refolded and compacted, in the dense template t7 (2.38 um),
+with its schematic, LEF, Liberty, Verilog and datasheet, and has both signed off.
+
+## Two commands
+
+    make          # draw every cell and write its views under build/
+    make check    # unit tests, the build, and the sign-off of each library (the test command)
+
+On a fresh machine, `bash .ci/run` does the setting up first: it makes a virtual environment in the
+clone, installs the Python packages of pyproject.toml (numpy, scipy, networkx, gdstk, matplotlib,
+pytest, klayout) and Debian's make and git where missing, then runs `make check` with it.
+
+## Tools the project needs
+
+- `signoff`, the machine's sign-off command, which judges what TARGE builds: DRC (the kit's KLayout
+  deck and Magic's full rules), abutment with the kit's cells, LVS (Magic and Netgen), extraction,
+  LEF, originality, and later the models checks. Its last line is the verdict, and only
+  **SIGNOFF PASS** is signed off. SIGNOFF OPEN means every item that failed stands in
+  signoff/pending, which lists all that is not met or not built yet; it is not a sign-off.
+- The kit sky130A under `$PDK_ROOT`, Magic, Netgen, ngspice, KLayout and OpenROAD, as installed on
+  the machine.
+
+## Layout of the tree
+
+    src/targe/        the tool: geometry core, rules, templates, stick model, compaction, writers
+    cells/NAME.py     a source cell's drawing; NAME.spice its schematic; NAME.toml its ports
+    templates/        t8.toml (source rows)
+    rules/sky130.toml the design-rule table, each value with the kit rule it comes from
+    spec/spec.toml    budgets and retargeting limits that no sign-off row holds
+    signoff/          the sign-off configurations and signoff/pending
+    benches/          ngspice decks for sign-off's [[bench]] rows
+    studies/          sizing and comparison studies with their reports
+    docs/review.md    the design review's findings and what covers each
+    tests/            pytest; tests/cases (inputs written here), tests/fixtures (taken from
+                      elsewhere), tests/faults (deliberate-bug patches)
+
+Per-cell targets remake one view alone, e.g. `make build/t8/gds/targe_t8__inv_1.gds`.
