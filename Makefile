@@ -2,7 +2,7 @@
 # build and the sign-off of each library, printing each stage's time beside its budget.
 # Per-cell targets (build/t8/gds/targe_t8__inv_1.gds) let a planted fault remake one cell alone.
 
-PYTHON ?= python3
+PYTHON ?= $(or $(TARGE_PYTHON),$(wildcard $(CURDIR)/.venv/bin/python),python3)
 TARGE  := $(PYTHON) -m targe.cli
 STAGE  := $(PYTHON) -m targe.stage
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
@@ -10,11 +10,16 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 CELLS_T8 := inv_1 tap_1
 T8_NAMES := $(addprefix targe_t8__,$(CELLS_T8))
 T8_VIEWS := $(foreach c,$(T8_NAMES),build/t8/gds/$(c).gds build/t8/lef/$(c).lef build/t8/cdl/$(c).cdl build/t8/record/$(c).json)
+CELLS_T7 := $(CELLS_T8)
+T7_NAMES := $(addprefix targe_t7__,$(CELLS_T7))
+T7_VIEWS := $(foreach c,$(T7_NAMES),build/t7/gds/$(c).gds build/t7/lef/$(c).lef build/t7/cdl/$(c).cdl build/t7/record/$(c).json) build/t7/lef/targe_t7site.lef
 CORE     := $(wildcard src/targe/*.py src/targe/io/*.py) rules/sky130.toml
+RETARGET := $(wildcard src/targe/retarget/*.py) spec/spec.toml templates/t7.toml
 
-.PHONY: all t8 check test signoff-t8 clean
-all: t8
+.PHONY: all t8 t7 check test signoff-t8 signoff-t7 signoff clean
+all: t8 t7
 t8: $(T8_VIEWS)
+t7: $(T7_VIEWS)
 
 # One rule per view, so that a fault's build remakes only the view it names.
 build/t8/gds/targe_t8__%.gds: cells/%.py cells/%.spice cells/%.toml templates/t8.toml $(CORE)
@@ -26,17 +31,41 @@ build/t8/cdl/targe_t8__%.cdl: cells/%.py cells/%.spice cells/%.toml templates/t8
 build/t8/record/targe_t8__%.json: cells/%.py cells/%.spice cells/%.toml templates/t8.toml $(CORE)
 	$(TARGE) draw $* --template templates/t8.toml --out build --only record
 
+# t7 views come from the t8 record and the source schematic alone (never the cell's draw()).
+build/t7/gds/targe_t7__%.gds: build/t8/record/targe_t8__%.json cells/%.spice $(CORE) $(RETARGET)
+	$(TARGE) retarget $< --to templates/t7.toml --out build --only gds
+build/t7/lef/targe_t7__%.lef: build/t8/record/targe_t8__%.json cells/%.spice $(CORE) $(RETARGET)
+	$(TARGE) retarget $< --to templates/t7.toml --out build --only lef
+build/t7/cdl/targe_t7__%.cdl: build/t8/record/targe_t8__%.json cells/%.spice $(CORE) $(RETARGET)
+	$(TARGE) retarget $< --to templates/t7.toml --out build --only cdl
+build/t7/record/targe_t7__%.json: build/t8/record/targe_t8__%.json cells/%.spice $(CORE) $(RETARGET)
+	$(TARGE) retarget $< --to templates/t7.toml --out build --only record
+build/t7/lef/targe_t7site.lef: templates/t7.toml $(CORE)
+	$(TARGE) site --template templates/t7.toml --out build
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff-t8: t8
 	signoff run signoff/t8.toml
+signoff-t7: t7
+	signoff run signoff/t7.toml
+
+# Both libraries side by side (the plan's section 15: split cores); each run's output is kept
+# whole and printed in turn, and either failing fails the stage.
+signoff: t8 t7
+	@mkdir -p build/logs
+	@signoff run signoff/t8.toml > build/logs/signoff-t8.out 2>&1 & p8=$$!; \
+	 signoff run signoff/t7.toml > build/logs/signoff-t7.out 2>&1 & p7=$$!; \
+	 wait $$p8; r8=$$?; wait $$p7; r7=$$?; \
+	 cat build/logs/signoff-t8.out build/logs/signoff-t7.out; \
+	 test $$r8 -eq 0 && test $$r7 -eq 0
 
 # The stages of the plan's section 15, each timed against its 2-core budget.
 check:
 	$(STAGE) install_and_unit_tests_min -- $(MAKE) --no-print-directory test
 	$(STAGE) draw_retarget_views_min -- $(MAKE) --no-print-directory all
-	$(STAGE) signoff_min -- $(MAKE) --no-print-directory signoff-t8
+	$(STAGE) signoff_min -- $(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build

@@ -106,3 +106,19 @@ def write_views(cell, stick, sch, out, command, only=None, devices=None):
         elif kind == "record":
             record.write(cell, stick, p, sch.path.relative_to(ROOT) if sch.path.is_relative_to(ROOT) else sch.path)
     return paths
+
+
+def write_site(template_path, out):
+    """The LEF of a template's own site (t7's targe_t7site), SYMMETRY Y as the plan states."""
+    t = _template.load(template_path)
+    if not t.site_own:
+        raise TargeError(f"{t.name} uses the kit's site {t.site_name}; it has no site LEF of its own",
+                         path=t.path)
+    path = Path(out) / t.name / "lef" / f"{t.site_name}.lef"
+    w, h = t.site_width / 1000, t.height / 1000
+    text = "\n".join([f"# {x}" for x in header(f"targe site --template {template_path}")] + [
+        "VERSION 5.7 ;", "UNITS", "  DATABASE MICRONS 1000 ;", "END UNITS", "",
+        f"SITE {t.site_name}", "  CLASS CORE ;", "  SYMMETRY Y ;", f"  SIZE {w:.3f} BY {h:.3f} ;",
+        f"END {t.site_name}", "", "END LIBRARY", ""])
+    spice.atomic_write(path, text)
+    return path

@@ -13,7 +13,15 @@ def main(argv=None):
     d.add_argument("cells", nargs="+")
     d.add_argument("--template", default="templates/t8.toml")
     d.add_argument("--out", default="build")
-    d.add_argument("--only", action="append", choices=["gds", "lef", "cdl", "record"])
+    d.add_argument("--only", action="append", choices=["gds", "lef", "cdl", "record", "mag"])
+    r = sub.add_parser("retarget", help="a drawn cell's record into another template, with its views")
+    r.add_argument("records", nargs="+")
+    r.add_argument("--to", required=True, dest="target")
+    r.add_argument("--out", default="build")
+    r.add_argument("--only", action="append", choices=["gds", "lef", "cdl", "record", "mag"])
+    st = sub.add_parser("site", help="write the LEF of a template's own site")
+    st.add_argument("--template", required=True)
+    st.add_argument("--out", default="build")
     args = ap.parse_args(argv)
     try:
         if args.cmd == "draw":
@@ -25,6 +33,19 @@ def main(argv=None):
                 build.write_views(cell, stick, sch, args.out, cmd, args.only)
                 print(f"{cell.name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um "
                       f"({time.perf_counter() - t0:.2f} s)")
+        elif args.cmd == "retarget":
+            from . import build
+            from .retarget import retarget
+            for path in args.records:
+                t0 = time.perf_counter()
+                cell, stick, sch, devices = retarget(path, args.target)
+                cmd = f"targe retarget {path} --to {args.target}"
+                build.write_views(cell, stick, sch, args.out, cmd, args.only, devices)
+                print(f"{cell.name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um "
+                      f"(retargeted in {time.perf_counter() - t0:.2f} s)")
+        elif args.cmd == "site":
+            from . import build
+            print(build.write_site(args.template, args.out))
     except TargeError as exc:
         print(f"targe: error: {exc}", file=sys.stderr)
         return 1

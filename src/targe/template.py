@@ -259,6 +259,13 @@ def check(t, R):
               f"too short for one contact with {R.cite('licon.tap_enclosure_end')}")
         _need(b.height * R.nm("licon.size") >= R.um2("implant.tap_area") * 1e6, t, name,
               f"a tap one contact wide is smaller than {R.cite('implant.tap_area')}")
+    space = R.nm("implant.space")
+    for kind, spans, logic in (("nsdm", t.tap_nsdm, t.nsdm), ("psdm", t.tap_psdm, t.psdm)):
+        for i, b in enumerate(spans):
+            touching = b.y0 <= logic.y1 and b.y1 >= logic.y0
+            gap = max(b.y0 - logic.y1, logic.y0 - b.y1)
+            _need(touching or gap >= space, t, f"tap.{kind}[{i}]",
+                  f"closer to the logic cells' {kind} across the cell edge than {R.cite('implant.space')}")
     _need(2 * t.ptap.y0 >= R.nm("diff.space") and 2 * (H - t.ntap.y1) >= R.nm("diff.space"), t, "tap",
           f"tap diffusion across a flipped row: {R.cite('diff.space')}")
     return t

@@ -1,0 +1,82 @@
+"""The source cells drawn in t8: sizes, the 5 nm grid, pins on the li1 pin grid, and the shapes that
+the template and the schematic fix."""
+import pytest
+
+from conftest import CELLS
+from targe.geom import GRID_NM
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_cell_renders(drawn, name):
+    cell, stick, sch = drawn[name]
+    assert cell.name == f"targe_t8__{name}" and cell.source == name
+    assert cell.shapes and cell.height == 2720
+    assert cell.width % 460 == 0
+
+
+def test_inv_1_size(drawn):
+    cell = drawn["inv_1"][0]
+    assert (cell.width, cell.height) == (1380, 2720)
+    assert cell.area_um2 == pytest.approx(1.38 * 2.72)
+
+
+def test_tap_1_size(drawn):
+    assert (drawn["tap_1"][0].width, drawn["tap_1"][0].height) == (460, 2720)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_everything_on_the_grid(drawn, name):
+    cell = drawn[name][0]
+    for r in cell.shapes:
+        assert all(isinstance(v, int) and v % GRID_NM == 0 for v in (r.x0, r.y0, r.x1, r.y1)), r
+    for lb in cell.labels:
+        assert lb.x % GRID_NM == 0 and lb.y % GRID_NM == 0, lb
+    assert all(x % GRID_NM == 0 for x in cell.columns.values())
+
+
+@pytest.mark.parametrize("net", ["A", "Y"])
+def test_signal_pins_on_the_li1_pin_grid(drawn, t8, net):
+    cell = drawn["inv_1"][0]
+    labels = [lb for lb in cell.labels if lb.text == net]
+    assert len(labels) == 1 and labels[0].layer == "li1.label"
+    x, y = labels[0].x, labels[0].y
+    # The flow's li1 tracks: x = 0.23 + 0.46 k, y = 0.17 + 0.34 k.
+    assert (x - 230) % 460 == 0 and (y - 170) % 340 == 0, (x, y)
+    pins = [r for r in cell.on("li1.pin") if r.net == net]
+    assert len(pins) == 1
+    p = pins[0]
+    assert ((p.x0 + p.x1) // 2, (p.y0 + p.y1) // 2) == (x, y)
+    assert p.width >= 170 and p.height >= 170   # li.1
+    assert 0 < x < cell.width
+
+
+def test_rails_and_boundary(drawn):
+    for name in CELLS:
+        cell = drawn[name][0]
+        W, H = cell.width, cell.height
+        for layer in ("prBoundary", "areaid.standardc"):
+            (b,) = cell.on(layer)
+            assert (b.x0, b.y0, b.x1, b.y1) == (0, 0, W, H)
+        met1 = {r.net: r for r in cell.on("met1")}
+        assert (met1["VGND"].y0, met1["VGND"].y1) == (-240, 240)
+        assert (met1["VPWR"].y0, met1["VPWR"].y1) == (H - 240, H + 240)
+        assert all(r.x0 == 0 and r.x1 == W for r in met1.values())
+
+
+def test_inv_1_devices_as_drawn(drawn):
+    cell = drawn["inv_1"][0]
+    gates = sorted((r for r in cell.on("poly") if r.y0 < 885 or r.y1 > 1485), key=lambda r: r.x0)
+    # Gate length 0.15 um (the schematic's l) on every finger.
+    assert {r.width for r in gates} == {150}
+    diffs = sorted(cell.on("diff"), key=lambda r: r.y0)
+    assert [d.height for d in diffs] == [420, 500]   # finger widths: XN0 w=0.42, XP0 w=0.50
+
+
+def test_tap_1_has_both_taps(drawn):
+    cell = drawn["tap_1"][0]
+    taps = sorted(cell.on("tap"), key=lambda r: r.y0)
+    assert len(taps) == 2
+    t8 = cell.template
+    assert (taps[0].y0, taps[0].y1) == (t8.ptap.y0, t8.ptap.y1)
+    assert (taps[1].y0, taps[1].y1) == (t8.ntap.y0, t8.ntap.y1)
+    assert set(cell.pins) == {"VPWR", "VGND"}
