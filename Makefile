@@ -9,10 +9,10 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 CELLS_T8 := inv_1 tap_1
 T8_NAMES := $(addprefix targe_t8__,$(CELLS_T8))
-T8_VIEWS := $(foreach c,$(T8_NAMES),build/t8/gds/$(c).gds build/t8/lef/$(c).lef build/t8/cdl/$(c).cdl build/t8/record/$(c).json)
+T8_VIEWS := $(foreach c,$(T8_NAMES),build/t8/gds/$(c).gds build/t8/lef/$(c).lef build/t8/cdl/$(c).cdl build/t8/record/$(c).json build/t8/mag/$(c).mag)
 CELLS_T7 := $(CELLS_T8)
 T7_NAMES := $(addprefix targe_t7__,$(CELLS_T7))
-T7_VIEWS := $(foreach c,$(T7_NAMES),build/t7/gds/$(c).gds build/t7/lef/$(c).lef build/t7/cdl/$(c).cdl build/t7/record/$(c).json) build/t7/lef/targe_t7site.lef
+T7_VIEWS := $(foreach c,$(T7_NAMES),build/t7/gds/$(c).gds build/t7/lef/$(c).lef build/t7/cdl/$(c).cdl build/t7/record/$(c).json build/t7/mag/$(c).mag) build/t7/lef/targe_t7site.lef
 CORE     := $(wildcard src/targe/*.py src/targe/io/*.py) rules/sky130.toml
 RETARGET := $(wildcard src/targe/retarget/*.py) spec/spec.toml templates/t7.toml
 
@@ -30,6 +30,8 @@ build/t8/cdl/targe_t8__%.cdl: cells/%.py cells/%.spice cells/%.toml templates/t8
 	$(TARGE) draw $* --template templates/t8.toml --out build --only cdl
 build/t8/record/targe_t8__%.json: cells/%.py cells/%.spice cells/%.toml templates/t8.toml $(CORE)
 	$(TARGE) draw $* --template templates/t8.toml --out build --only record
+build/t8/mag/targe_t8__%.mag: cells/%.py cells/%.spice cells/%.toml templates/t8.toml $(CORE)
+	$(TARGE) draw $* --template templates/t8.toml --out build --only mag
 
 # t7 views come from the t8 record and the source schematic alone (never the cell's draw()).
 build/t7/gds/targe_t7__%.gds: build/t8/record/targe_t8__%.json cells/%.spice $(CORE) $(RETARGET)
@@ -40,6 +42,8 @@ build/t7/cdl/targe_t7__%.cdl: build/t8/record/targe_t8__%.json cells/%.spice $(C
 	$(TARGE) retarget $< --to templates/t7.toml --out build --only cdl
 build/t7/record/targe_t7__%.json: build/t8/record/targe_t8__%.json cells/%.spice $(CORE) $(RETARGET)
 	$(TARGE) retarget $< --to templates/t7.toml --out build --only record
+build/t7/mag/targe_t7__%.mag: build/t8/record/targe_t8__%.json cells/%.spice $(CORE) $(RETARGET)
+	$(TARGE) retarget $< --to templates/t7.toml --out build --only mag
 build/t7/lef/targe_t7site.lef: templates/t7.toml $(CORE)
 	$(TARGE) site --template templates/t7.toml --out build
 

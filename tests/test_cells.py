@@ -2,7 +2,8 @@
 the template and the schematic fix."""
 import pytest
 
-from conftest import CELLS
+from conftest import CELLS, T8, copy_cells
+from targe import build
 from targe.geom import GRID_NM
 
 
@@ -80,3 +81,31 @@ def test_tap_1_has_both_taps(drawn):
     assert (taps[0].y0, taps[0].y1) == (t8.ptap.y0, t8.ptap.y1)
     assert (taps[1].y0, taps[1].y1) == (t8.ntap.y0, t8.ntap.y1)
     assert set(cell.pins) == {"VPWR", "VGND"}
+
+
+def _gate_to_contact_gaps(cell):
+    """x gaps between each gate (poly over diffusion) and each diffusion contact level with it."""
+    diffs = cell.on("diff")
+    gates = [p for p in cell.on("poly") if any(p.overlaps(d) for d in diffs)]
+    cons = [c for c in cell.on("licon1") if any(d.contains(c) for d in diffs)]
+    return [max(c.x0 - g.x1, g.x0 - c.x1) for g in gates for c in cons if c.y0 < g.y1 and g.y0 < c.y1]
+
+
+def test_inv_1_contacts_clear_the_gates(drawn, R):
+    gaps = _gate_to_contact_gaps(drawn["inv_1"][0])
+    # licon.11 on every side, and met exactly where compaction packs tightest.
+    assert min(gaps) == R.nm("licon.gate_space")
+
+
+def test_gate_of_odd_grid_steps(tmp_path, R):
+    # l = 0.155 um: the poly cannot stand symmetric about its column on the 5 nm grid. Whichever side
+    # takes the odd step, the contacts on both sides must keep licon.11, and the gate its length.
+    cells = copy_cells(tmp_path / "cells")
+    sp = cells / "inv_1.spice"
+    sp.write_text(sp.read_text().replace("l=0.15", "l=0.155"))
+    cell, _, _ = build.draw("inv_1", T8, cells_dir=cells)
+    diffs = cell.on("diff")
+    assert {p.width for p in cell.on("poly") if any(p.overlaps(d) for d in diffs)} == {155}
+    assert min(_gate_to_contact_gaps(cell)) >= R.nm("licon.gate_space")
+    for r in cell.shapes:
+        assert all(v % GRID_NM == 0 for v in (r.x0, r.y0, r.x1, r.y1)), r

@@ -29,8 +29,6 @@ def test_nm_rejects_what_is_not_a_number(bad):
         nm(bad)
 
 
-@pytest.mark.xfail(strict=True, reason="nm() passes NaN and infinity to round(): ValueError/OverflowError, "
-                                       "not GridError")
 @pytest.mark.parametrize("bad", [float("nan"), float("inf"), float("-inf")])
 def test_nm_rejects_non_finite(bad):
     with pytest.raises(GridError):

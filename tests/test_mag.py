@@ -19,13 +19,26 @@ import klayout.db as kdb
 import pytest
 
 from targe import build
-from targe.io import gds, mag
+from targe.io import gds, mag, record
+from targe.retarget import retarget
 from targe.layers import LAYERS
 
 ROOT = Path(__file__).resolve().parents[1]
 T8 = ROOT / "templates" / "t8.toml"
 CASES = ROOT / "tests" / "cases"
-CELLS = ("inv_1", "tap_1")
+# Both libraries: the source cells drawn in t8, and the same cells retargeted into t7.
+CELLS = ("t8/inv_1", "t8/tap_1", "t7/inv_1", "t7/tap_1")
+T7 = ROOT / "templates" / "t7.toml"
+
+
+def _cell(key, work):
+    lib, name = key.split("/")
+    if lib == "t8":
+        return build.draw(name, T8)[0]
+    cell, stick, sch = build.draw(name, T8)
+    rec = work.parent / f"{cell.name}.json"
+    record.write(cell, stick, rec, sch.path)
+    return retarget(rec, T7)[0]
 # Every shape layer of the table (drawing, marker, pin); the label layers hold only texts, which
 # test_texts compares.
 COMPARED = [name for name, lay in LAYERS.items() if lay.kind != "label"]
@@ -66,8 +79,8 @@ class Trip:
     """One cell: the core's GDS, the .mag, Magic's GDS of the .mag and Magic's .mag of the GDS."""
 
     def __init__(self, name, work):
-        self.cell, _, _ = build.draw(name, T8)
         work.mkdir()
+        self.cell = _cell(name, work)
         self.core_gds = work / f"{self.cell.name}.core.gds"
         self.mag = work / f"{self.cell.name}.mag"
         self.magic_gds = work / f"{self.cell.name}.magic.gds"
@@ -92,7 +105,7 @@ def trip(tmp_path_factory):
 
     def get(name):
         if name not in made:
-            made[name] = Trip(name, tmp_path_factory.mktemp("mag") / name)
+            made[name] = Trip(name, tmp_path_factory.mktemp("mag") / name.replace("/", "_"))
         return made[name]
     return get
 
@@ -178,12 +191,7 @@ def test_texts(trip, name):
             "which is no core text and no pin shape's centre")
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param("inv_1", marks=pytest.mark.xfail(strict=True, reason=(
-        "the core's VPB pin (nwell.pin, 64/16) is the whole nwell, -0.19..1.57 x 1.305..2.91 um, "
-        "with its label at (0.23, 2.72); Magic writes a second VPB text at that shape's centre, "
-        "y = 2.1075 um, which it truncates to 2.107 um, off the 5 nm grid"))),
-    "tap_1"])
+@pytest.mark.parametrize("name", CELLS)
 def test_texts_on_the_grid(trip, name):
     t = trip(name)
     off = [x for x in sorted(_texts(*_top(t.magic_gds))) if x[3] % 5 or x[4] % 5]

@@ -10,12 +10,15 @@ from targe.errors import RuleError
 from targe.io import spice
 
 SRC = ROOT / "src" / "targe"
-ASKED = re.compile(r"""\b[Rr]\.(?:nm|cite|um2|get)\(\s*["']([^"']+)["']""")
+# The rule table's name in each file: R (and, in render.py, r = rules in Renderer.__init__); template.py's
+# r is its key reader, not the table.
+ASKED = {"template.py": re.compile(r"""\bR\.(?:nm|cite|um2|get)\(\s*["']([^"']+)["']"""),
+         "render.py": re.compile(r"""\b[Rr]\.(?:nm|cite|um2|get)\(\s*["']([^"']+)["']""")}
 KIT_RULE = re.compile(r"^[a-z][a-z0-9]*\.[0-9]+[a-z]?\b")
 
 
 def asked_in(*files):
-    return {name for f in files for name in ASKED.findall((SRC / f).read_text())}
+    return {name for f in files for name in ASKED[f].findall((SRC / f).read_text())}
 
 
 def table_names():
@@ -150,8 +153,6 @@ def test_value_not_a_positive_number(tmp_path, value):
     assert exc.value.item == "licon.size"
 
 
-@pytest.mark.xfail(strict=True, reason="rules.Rules lets NaN through the positivity test and geom.nm "
-                                       "raises ValueError: not a RuleError naming the file")
 def test_value_nan(tmp_path):
     path = tmp_path / "sky130.toml"
     path.write_text(RULES.read_text().replace("size = { value = 0.17,", "size = { value = nan,", 1))

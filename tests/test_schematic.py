@@ -56,8 +56,6 @@ def test_garbled_line_is_named(tmp_path, line, no):
     assert exc.value.item == f"line {no}" and exc.value.path == str(path)
 
 
-@pytest.mark.xfail(strict=True, reason="io/spice._device names a garbled transistor line by its instance, "
-                                       "not by its line as the module promises")
 @pytest.mark.parametrize("line", [f"XN0 Y A VGND {N} w=0.42 l=0.15",
                                   "XN0 Y A VGND VNB w=0.42 l=0.15"])
 def test_garbled_transistor_line_is_named(tmp_path, line):

@@ -1,16 +1,21 @@
-"""Templates: t8 loads; a garbled or incomplete file fails naming the file and key; every check of
-template.check() fails one grid step past its limit, naming the item and the rule, and passes at it.
+"""Templates: t8 loads; a garbled or incomplete file fails naming the file and key; the checks of
+template.check() fail one grid step past their limits, naming the item and the rule, and hold their
+peace at them.
 
 Each case edits t8 as read with tomllib; its limit is computed from the rule table, so that no rule
 value is written twice. G is one grid step. Where moving one number alone would trip another check
-first, the case moves a second number out of the way (named in the case).
+first, the case moves a second number out of the way (named in the case). Three checks cannot be
+reached by the template alone while the table holds its values (a stronger check of the same edge
+fires first): diffusion across a flipped row (implied by the gate end caps, poly.2), the poly contact
+pad to the bands (poly.4, implied by licon.14 and licon.9) and the npc width (npc.1, implied by
+licon.15). Those are reached by raising the rule instead (test_reached_through_the_rule).
 """
 import math
 
 import pytest
 
-from conftest import CASES, DELETE, edit, t8_data, write_template
-from targe import template
+from conftest import CASES, DELETE, T8, edit, t8_data, write_rules, write_template
+from targe import rules, template
 from targe.errors import TemplateError
 
 G = 5
@@ -100,6 +105,10 @@ CASES_T8 = [
     ("difftap.10 n-tap in nwell (nsdm widened)", "tap.ntap", "difftap.10",
      lambda t, R, k: {"tap.ntap.y0": t.nwell.y0 + R.nm("diff.ntap_nwell_enclosure") - k,
                       "tap.nsdm.1.0": t.nsdm.y1}, True),
+    ("nsd.1 tap nsdm width", "tap.nsdm[0]", "nsd.1",
+     lambda t, R, k: {"tap.nsdm.0.1": t.tap_nsdm[0].y0 + R.nm("implant.width") - k}, True),
+    ("psd.1 tap psdm width", "tap.psdm[1]", "psd.1",
+     lambda t, R, k: {"tap.psdm.1.0": t.tap_psdm[1].y1 - R.nm("implant.width") + k}, True),
     ("nsd.2 tap nsdm above the logic nsdm", "tap.nsdm[1]", "nsd.2",
      lambda t, R, k: {"tap.nsdm.1.0": t.nsdm.y1 + R.nm("implant.space") - k}, True),
     ("psd.2 tap psdm below the logic psdm", "tap.psdm[0]", "psd.2",
@@ -190,6 +199,25 @@ def test_tap_implant_touching_the_logic_implant(tmp_path, R, t8, kind, k, ok):
         with pytest.raises(TemplateError) as exc:
             _load(tmp_path, R, edits)
         assert exc.value.item == ("tap.nsdm[1]" if kind == "nsdm" else "tap.psdm[0]")
+
+
+@pytest.mark.parametrize("rule, item, cited, limit", [
+    # Diffusion across a flipped row: twice the N band's height above the rail.
+    ("diff.space", "bands.N.y0", "difftap.3", lambda t, R: 2 * t.bands["N"].y0),
+    # The poly contact pad (licon.1 half + licon.8a) to the N band.
+    ("poly.diff_space", "channel.polycon_y", "poly.4",
+     lambda t, R: t.polycon_y - R.nm("licon.size") // 2 - R.nm("licon.poly_enclosure_end") - t.bands["N"].y1),
+    ("npc.width", "channel.npc", "npc.1", lambda t, R: t.npc.height),
+], ids=["difftap.3", "poly.4", "npc.1"])
+@pytest.mark.parametrize("k", [0, G], ids=["at", "past"])
+def test_reached_through_the_rule(tmp_path, R, t8, rule, item, cited, limit, k):
+    raised = rules.Rules(write_rules(tmp_path / "sky130.toml", set_value={rule: (limit(t8, R) + k) / 1000}))
+    if not k:
+        template.load(T8, raised)
+        return
+    with pytest.raises(TemplateError, match=cited) as exc:
+        template.load(T8, raised)
+    assert exc.value.item == item
 
 
 @pytest.mark.parametrize("k, ok", [(0, True), (G, False)])
@@ -296,7 +324,6 @@ def test_off_grid_span_is_named(tmp_path, R):
     assert exc.value.item == "tap.nsdm[1]"
 
 
-@pytest.mark.xfail(strict=True, reason="geom.nm passes infinity to round(): OverflowError, not a TemplateError")
 def test_infinite_number_is_named(tmp_path, R):
     data = t8_data()
     data["pitch"] = float("inf")

@@ -212,8 +212,6 @@ def test_record_garbled_stick(good_record, garble):
     assert exc.value.item == "stick" and exc.value.path == str(path)
 
 
-@pytest.mark.xfail(strict=True, reason="record.read checks only that 'devices' is present; a garbled "
-                                       "device list passes and fails later in the retargeter")
 @pytest.mark.parametrize("devices", [5, [{"name": "XN0"}], [["XN0"]]])
 def test_record_garbled_devices(good_record, devices):
     path, rec = good_record

@@ -1,12 +1,13 @@
 """Drawing a source cell into a template and writing its views: GDS, LEF, CDL and the record."""
 import importlib.util
+import os
 import subprocess
 import tomllib
 from pathlib import Path
 
 from . import ROOT, rules as _rules, template as _template
 from .errors import DrawError, SchematicError, TargeError
-from .io import gds, lef, record, spice
+from .io import gds, lef, mag, record, spice
 from .render import render
 
 SUPPLIES = {"power", "ground", "nwell", "pwell"}
@@ -74,8 +75,13 @@ def draw(name, template_path, cells_dir=None, rules_path=None):
     sch = spice.parse(sp)
     spec = load_spec(tm)
     stick = load_stick(py, name)
-    check_ports(name, sch, spec, stick, tm)
-    cell, _ = render(stick, sch.devices, t, R, ports=sch.ports)
+    try:
+        check_ports(name, sch, spec, stick, tm)
+        cell, _ = render(stick, sch.devices, t, R, ports=sch.ports)
+    except TargeError as exc:
+        if exc.path:
+            raise
+        raise type(exc)(str(exc), path=py) from None
     return cell, stick, sch
 
 
@@ -94,17 +100,36 @@ def write_views(cell, stick, sch, out, command, only=None, devices=None):
         "lef": out / "lef" / f"{cell.name}.lef",
         "cdl": out / "cdl" / f"{cell.name}.cdl",
         "record": out / "record" / f"{cell.name}.json",
+        "mag": out / "mag" / f"{cell.name}.mag",
     }
-    for kind in (only or paths):
-        p = paths[kind]
-        if kind == "gds":
-            gds.write(cell, p)
-        elif kind == "lef":
-            spice.atomic_write(p, lef_text)
-        elif kind == "cdl":
-            spice.write_cdl(sch, cell.name, p, h, devices)
-        elif kind == "record":
-            record.write(cell, stick, p, sch.path.relative_to(ROOT) if sch.path.is_relative_to(ROOT) else sch.path)
+    # Each view goes to a .part file first; only when every one is written are they renamed, so a
+    # failing writer leaves no view of this cell that looks good.
+    staged = []
+    try:
+        for kind in (only or paths):
+            p = paths[kind]
+            part = p.with_name(p.name + ".part")
+            p.parent.mkdir(parents=True, exist_ok=True)
+            if kind == "gds":
+                gds.cell_to_gds(cell).write_gds(str(part))
+            elif kind == "lef":
+                part.write_text(lef_text)
+            elif kind == "cdl":
+                part.write_text(spice.cdl_text(sch, cell.name, h, devices))
+            elif kind == "mag":
+                part.write_text(mag.text(cell))
+            elif kind == "record":
+                part.write_text(record.text(cell, stick, sch.path.relative_to(ROOT)
+                                            if sch.path.is_relative_to(ROOT) else sch.path))
+            staged.append((part, p))
+    except BaseException:
+        for part, _ in staged:
+            part.unlink(missing_ok=True)
+        for kind in (only or paths):
+            paths[kind].with_name(paths[kind].name + ".part").unlink(missing_ok=True)
+        raise
+    for part, p in staged:
+        os.replace(part, p)
     return paths
 
 

@@ -26,23 +26,26 @@ def main(argv=None):
     try:
         if args.cmd == "draw":
             from . import build
-            for name in args.cells:
+            done = []
+            for name in args.cells:   # every cell drawn before any is written
                 t0 = time.perf_counter()
-                cell, stick, sch = build.draw(name, args.template)
+                done.append((name, build.draw(name, args.template), time.perf_counter() - t0))
+            for name, (cell, stick, sch), took in done:
                 cmd = f"targe draw {name} --template {args.template}"
                 build.write_views(cell, stick, sch, args.out, cmd, args.only)
-                print(f"{cell.name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um "
-                      f"({time.perf_counter() - t0:.2f} s)")
+                print(f"{cell.name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um ({took:.2f} s)")
         elif args.cmd == "retarget":
             from . import build
             from .retarget import retarget
-            for path in args.records:
+            done = []
+            for path in args.records:   # every cell retargeted before any is written
                 t0 = time.perf_counter()
-                cell, stick, sch, devices = retarget(path, args.target)
+                done.append((path, retarget(path, args.target), time.perf_counter() - t0))
+            for path, (cell, stick, sch, devices), took in done:
                 cmd = f"targe retarget {path} --to {args.target}"
                 build.write_views(cell, stick, sch, args.out, cmd, args.only, devices)
                 print(f"{cell.name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um "
-                      f"(retargeted in {time.perf_counter() - t0:.2f} s)")
+                      f"(retargeted in {took:.2f} s)")
         elif args.cmd == "site":
             from . import build
             print(build.write_site(args.template, args.out))

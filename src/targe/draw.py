@@ -15,6 +15,8 @@ from dataclasses import asdict, dataclass, field
 
 from .errors import DrawError
 
+WIRE_LAYERS = ("li1",)   # the layers render() can space and draw wires on so far
+
 
 @dataclass
 class Region:
@@ -149,6 +151,10 @@ class Stick:
                 self.index(s.items[0].col)
             else:
                 raise DrawError(f"unknown strip kind '{s.kind}'", item=f"{self.cell} strip {s.name}")
+        for w in self.vwires + self.hwires:
+            if w.layer not in WIRE_LAYERS:
+                raise DrawError(f"wire of {w.net} on layer '{w.layer}': wires are drawn on "
+                                f"{', '.join(WIRE_LAYERS)}", item=self.cell)
         for w in self.vwires:
             self.index(w.col)
         for w in self.hwires:

@@ -3,6 +3,7 @@
 A shape off the grid, or on an unknown layer, is an error when it is made, never when it is
 written.
 """
+import math
 from dataclasses import dataclass
 
 from .errors import GridError
@@ -15,6 +16,8 @@ def nm(value_um, what="value"):
     """Micrometres (as read from a file) to integer nanometres; off the 5 nm grid is an error."""
     if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
         raise GridError(f"{what} is not a number: {value_um!r}")
+    if not math.isfinite(value_um):
+        raise GridError(f"{what} = {value_um} is not a finite number")
     exact = value_um * 1000.0
     n = round(exact)
     if abs(exact - n) > 1e-6 or n % GRID_NM:

@@ -8,7 +8,7 @@ from .errors import LayerError
 class Layer:
     name: str
     gds: tuple  # (layer, datatype)
-    magic: str  # the Magic type painted for it ("" where Magic makes it from other layers)
+    magic: str  # what the .mag writer makes of it: the grammar is described above _TABLE
     kind: str  # drawing, pin, label, marker
 
 

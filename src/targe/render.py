@@ -74,6 +74,11 @@ class Feature:
         return f"{self.cls}[{self.net or '-'}]@{where}"
 
 
+def _half(length):
+    """The left part of a length centred on a column, on the 5 nm grid (odd steps lean right)."""
+    return length // 2 // 5 * 5
+
+
 def _ygap(a, b):
     return max(a.y0 - b.y1, b.y0 - a.y1)
 
@@ -210,11 +215,12 @@ class Renderer:
                                 item=s.cell)
             g = self.gate_poly[key]
             g[0], g[1] = min(g[0], pc - pad_y), max(g[1], pc + pad_y)
-            half = max(g[2] // 2, 0)
-            self.add(cls="poly", x0=-half, x1=half, y0=pc - pad_y, y1=pc + pad_y, net=link.net, owner="poly",
+            left = _half(g[2])
+            self.add(cls="poly", x0=-left, x1=g[2] - left, y0=pc - pad_y, y1=pc + pad_y, net=link.net, owner="poly",
                      span=(a, b))
         for (col, net), (lo, hi, length) in self.gate_poly.items():
-            self.add(cls="poly", x0=-(length // 2), x1=length // 2, y0=lo, y1=hi, net=net, owner="gate:" + col, col=col)
+            left = _half(length)
+            self.add(cls="poly", x0=-left, x1=length - left, y0=lo, y1=hi, net=net, owner="gate:" + col, col=col)
         # li1 wires and pins.
         lw = R.nm("li1.width") // 2
         for w in s.vwires:
@@ -260,15 +266,16 @@ class Renderer:
             for left, right in zip(st.items, st.items[1:]):
                 gate, region = (right, left) if isinstance(right, Gate) else (left, right)
                 L = self.devices[gate.device].l
+                half = _half(L) if gate is right else L - _half(L)
                 if region.contact:
-                    d = L // 2 + R.nm("licon.gate_space") + self.hl
+                    d = half + R.nm("licon.gate_space") + self.hl
                 else:
-                    d = L // 2 + int(math.ceil(R.nm("poly.space") / 2 / 5) * 5)
+                    d = half + int(math.ceil(R.nm("poly.space") / 2 / 5) * 5)
                 g.at_least(left.col, right.col, d, f"{st.name}: {left.col} to {right.col}")
             # Diffusion overhang of the end gates (poly.7).
             first_gate, last_gate = st.items[1], st.items[-2]
             L = self.devices[first_gate.device].l
-            ext = R.nm("diff.gate_overhang") + L // 2 - self.hl - R.nm("licon.diff_enclosure")
+            ext = R.nm("diff.gate_overhang") + (L - _half(L)) - self.hl - R.nm("licon.diff_enclosure")
             g.at_least(st.items[0].col, first_gate.col, ext, f"{st.name}: diffusion overhang")
             g.at_least(last_gate.col, st.items[-1].col, ext, f"{st.name}: diffusion overhang")
         cols = [f for f in self.features if f.col]
@@ -412,7 +419,8 @@ class Renderer:
             if s.polycons:
                 cell.add("npc", 0, t.npc.y0, width, t.npc.y1)
             # Body terminals: VPB on the nwell, VNB on the substrate (the kit's label layers).
-            cell.add("nwell.pin", -ov, t.nwell.y0, width + ov, t.nwell.y1, "VPB")
+            hm = R.nm("mcon.size") // 2
+            cell.add("nwell.pin", t.pin_x0 - hm, H - hm, t.pin_x0 + hm, H + hm, "VPB")
             cell.label("nwell.label", "VPB", t.pin_x0, H)
             hm = R.nm("mcon.size") // 2
             cell.add("pwell.pin", t.pin_x0 - hm, -hm, t.pin_x0 + hm, hm, "VNB")
@@ -480,5 +488,5 @@ def _pins(cell, stick):
     for net, use in (("VPWR", "POWER"), ("VGND", "GROUND")):
         cell.pins[net] = PinShape(net, "INOUT", use, [r for r in cell.on("met1") if r.net == net])
     if stick.kind != "tap":
-        cell.pins["VPB"] = PinShape("VPB", "INOUT", "POWER", [r.on("nwell") for r in cell.on("nwell.pin")])
+        cell.pins["VPB"] = PinShape("VPB", "INOUT", "POWER", list(cell.on("nwell")))
         cell.pins["VNB"] = PinShape("VNB", "INOUT", "GROUND", [])

@@ -37,7 +37,7 @@ class Rules:
                     raise RuleError("each rule needs exactly value, rule and source",
                                     path=self.path, item=name)
                 value = entry["value"]
-                if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < float("inf"):
                     raise RuleError(f"value {value!r} is not a positive number", path=self.path, item=name)
                 if not str(entry["rule"]).strip() or not str(entry["source"]).strip():
                     raise RuleError("rule and source must be named", path=self.path, item=name)

@@ -260,6 +260,10 @@ def check(t, R):
         _need(b.height * R.nm("licon.size") >= R.um2("implant.tap_area") * 1e6, t, name,
               f"a tap one contact wide is smaller than {R.cite('implant.tap_area')}")
     space = R.nm("implant.space")
+    for kind, spans in (("nsdm", t.tap_nsdm), ("psdm", t.tap_psdm)):
+        for i, b in enumerate(spans):
+            _need(b.height >= R.nm("implant.width"), t, f"tap.{kind}[{i}]",
+                  f"narrower than {R.cite('implant.width')}")
     for kind, spans, logic in (("nsdm", t.tap_nsdm, t.nsdm), ("psdm", t.tap_psdm, t.psdm)):
         for i, b in enumerate(spans):
             touching = b.y0 <= logic.y1 and b.y1 >= logic.y0

@@ -4,10 +4,15 @@ the cell's GDS, so that Magic's `gds write` gives back the drawn layers.
 Paint is Magic's tiling of each plane: maximal horizontal strips, merged upward where the strip
 above spans the same x, one type each. The types come from the layer table's magic column
 (targe.layers): diffusion by the implant over it, a gate where poly crosses diffusion, a contact by
-what lies under the cut. Magic regrows nsdm, psdm and npc from diffusion and contacts and writes
-hvtp and areaid.standardc only for cells with its standard-cell or high-Vt devices (design review
-R11); each of those layers goes into a MASKHINTS_ property, which cifoutput's mask-hints operator
-adds to what it grows, so Magic writes them as drawn as long as what it grows lies inside them.
+what lies under the cut. Gates inside areaid.standardc are scnmos and scpmos, as cifinput's STDCELL
+rules make them; Magic extracts an scnmos narrower than 0.42 um as special_nfet_01v8 and a wider one
+as nfet_01v8 (sky130A.tech's device lines), so one type serves both models.
+
+Magic regrows nsdm, psdm and npc from diffusion and contacts and writes hvtp and areaid.standardc
+only for cells with its standard-cell or high-Vt devices (design review R11). Each of those layers
+goes whole into a MASKHINTS_ property, which cifoutput's mask-hints operator adds to what it grows,
+so Magic writes them as drawn as long as what it grows lies inside them. (Magic's own GDS reader
+keeps only the part it would not grow; the union it writes is the same.)
 
 Labels are the kit's: a port label on the pin shape where the core's label is at the shape's centre
 (Magic writes a label's text at its rectangle's centre), otherwise a point flabel at the core's

@@ -28,12 +28,16 @@ def device_records(cell, stick):
 
 
 def write(cell, stick, path, schematic):
+    atomic_write(path, text(cell, stick, schematic))
+
+
+def text(cell, stick, schematic):
     rec = dict(version=VERSION, cell=stick.cell, name=cell.name, template=cell.template.name,
                template_file=str(cell.template.path.name), schematic=str(schematic),
                width_um=um(cell.width), height_um=um(cell.height),
                columns={k: um(v) for k, v in cell.columns.items()},
                ports=list(cell.ports), devices=device_records(cell, stick), stick=stick.to_dict())
-    atomic_write(path, json.dumps(rec, indent=1) + "\n")
+    return json.dumps(rec, indent=1) + "\n"
 
 
 def read(path):
@@ -51,6 +55,16 @@ def read(path):
             raise RecordError("missing part", path=path, item=key)
     if rec["version"] != VERSION:
         raise RecordError(f"version {rec['version']} is not {VERSION}", path=path)
+    fields = {"name": str, "model": str, "finger_width_um": (int, float), "length_um": (int, float),
+              "fingers": int, "gate": str, "drain": str, "source": str, "body": str, "regions": list}
+    if not isinstance(rec["devices"], list):
+        raise RecordError("devices is not a list", path=path, item="devices")
+    for i, d in enumerate(rec["devices"]):
+        if not isinstance(d, dict):
+            raise RecordError("a device is not a table", path=path, item=f"devices[{i}]")
+        for key, kind in fields.items():
+            if not isinstance(d.get(key), kind) or isinstance(d.get(key), bool):
+                raise RecordError(f"missing or mistyped {key}", path=path, item=f"devices[{i}]")
     try:
         rec["stick"] = Stick.from_dict(rec["stick"])
     except TargeError as exc:

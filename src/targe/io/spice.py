@@ -106,7 +106,10 @@ def parse(path):
         elif head.startswith("x"):
             if name is None or ended:
                 raise SchematicError("instance outside the .subckt", path=path, item=where)
-            devices.append(_device(path, where, words))
+            try:
+                devices.append(_device(path, where, words))
+            except SchematicError as exc:
+                raise SchematicError(f"{where}: {exc.args[0].split(': ', 1)[-1]}", path=path, item=exc.item) from None
         else:
             raise SchematicError(f"cannot read '{line}'", path=path, item=where)
     if name is None or not ended:
@@ -161,14 +164,19 @@ def device_line(d):
             f"w={um(d.w):.3f} l={um(d.l):.3f} m={d.nf}")
 
 
-def write_cdl(sch, cell_name, path, header, devices=None):
-    """The schematic as CDL for sign-off, under the library's cell name; written whole or not at all."""
+def cdl_text(sch, cell_name, header, devices=None):
+    """The schematic as CDL for sign-off, under the library's cell name (and the plan's sizes)."""
     devices = sch.devices if devices is None else devices
     lines = [f"* {h}" for h in header]
     lines.append(f".subckt {cell_name} {' '.join(sch.ports)}")
     lines += [device_line(d) for d in devices]
     lines.append(f".ends {cell_name}")
-    atomic_write(path, "\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def write_cdl(sch, cell_name, path, header, devices=None):
+    """Written whole or not at all."""
+    atomic_write(path, cdl_text(sch, cell_name, header, devices))
 
 
 def atomic_write(path, text):

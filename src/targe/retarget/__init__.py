@@ -10,10 +10,10 @@ from .. import ROOT, rules as _rules, template as _template
 from ..errors import RecordError
 from ..io import record as _record, spice
 from ..render import render
-from .plan import PlanError, plan
+from .plan import PlanError, plan as make_plan
 from .remap import RemapError, remap
 
-__all__ = ["retarget", "plan", "remap", "PlanError", "RemapError"]
+__all__ = ["retarget", "make_plan", "remap", "PlanError", "RemapError"]
 
 
 def _check_record(rec, sch, path):
@@ -38,7 +38,7 @@ def retarget(record_path, target_path, rules_path=None, spec=None):
     _check_record(rec, sch, record_path)
     src_t = _template.load(ROOT / "templates" / f"{rec['template']}.toml", R)
     tgt_t = _template.load(target_path, R)
-    devices = plan(sch.devices, tgt_t, R, spec)
+    devices = make_plan(sch.devices, tgt_t, R, spec)
     stick = remap(rec["stick"], src_t, tgt_t, sch.devices, devices)
     cell, _ = render(stick, devices, tgt_t, R, ports=sch.ports)
     return cell, stick, sch, devices

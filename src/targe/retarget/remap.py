@@ -175,7 +175,7 @@ def assign_tracks(stick, source_t, target_t):
                         break
         return pending
 
-    for band in ("P", "channel", "N"):
+    for band in ("channel", "P", "N"):   # the channel's own wires first; bands jog into what is left
         pending = [n for n, it in enumerate(items) if it[3] == band]
         # Wires whose own source track survives keep it where free (portable tracks come first).
         for n in list(pending):
