@@ -1,9 +1,10 @@
-"""The source cells drawn in t8: sizes, the 5 nm grid, pins on the li1 pin grid, and the shapes that
-the template and the schematic fix."""
+"""The source cells drawn in t8: sizes, the 5 nm grid, pins on the li1 pin grid, the shapes that the
+template and the schematic fix, and the schematic's device sizes held to the kit's floors and bins."""
 import pytest
 
 from conftest import CELLS, T8, copy_cells
 from targe import build
+from targe.errors import TargeError
 from targe.geom import GRID_NM
 
 
@@ -109,3 +110,46 @@ def test_gate_of_odd_grid_steps(tmp_path, R):
     assert min(_gate_to_contact_gaps(cell)) >= R.nm("licon.gate_space")
     for r in cell.shapes:
         assert all(v % GRID_NM == 0 for v in (r.x0, r.y0, r.x1, r.y1)), r
+
+
+# -- device sizes against the kit's floors and model bins (difftap.2, poly.1a) -----------------------
+NFET, SPECIAL = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__special_nfet_01v8"
+XN0 = f"XN0 Y A VGND VNB {NFET} w=0.42 l=0.15 m=1"
+XP0 = "XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 m=2"
+
+
+def _draw_with(tmp_path, line, new):
+    cells = copy_cells(tmp_path / "cells")
+    sp = cells / "inv_1.spice"
+    text = sp.read_text()
+    assert line in text
+    sp.write_text(text.replace(line, new))
+    return build.draw("inv_1", T8, cells_dir=cells)
+
+
+@pytest.mark.parametrize("line, new", [
+    (XN0, f"XN0 Y A VGND VNB {SPECIAL} w=0.36 l=0.15 m=1"),     # special_nfet_01v8 at difftap.2's floor
+    (XN0, f"XN0 Y A VGND VNB {SPECIAL} w=0.415 l=0.15 m=1"),    # the top of its bin
+    (XN0, XN0),                                                  # nfet_01v8 at its smallest bin
+    (XP0, XP0.replace("w=0.50", "w=0.42")),                      # pfet_01v8 at its smallest bin
+], ids=["special 0.36", "special 0.415", "nfet 0.42", "pfet 0.42"])
+def test_device_sizes_at_the_floors(tmp_path, line, new):
+    _draw_with(tmp_path, line, new)
+
+
+@pytest.mark.parametrize("line, new, rule", [
+    pytest.param(XN0, f"XN0 Y A VGND VNB {SPECIAL} w=0.355 l=0.15 m=1", "difftap.2",
+                 id="nfet under the standard-cell floor"),
+    pytest.param(XN0, XN0.replace("w=0.42", "w=0.415"), "difftap.2",
+                 id="nfet_01v8 under its bin (Magic extracts special_nfet_01v8)"),
+    pytest.param(XN0, f"XN0 Y A VGND VNB {SPECIAL} w=0.42 l=0.15 m=1", "difftap.2",
+                 id="special_nfet_01v8 at nfet_01v8's bin (Magic extracts nfet_01v8)"),
+    pytest.param(XP0, XP0.replace("w=0.50", "w=0.415"), "difftap.2",
+                 id="pfet under its bin"),
+    pytest.param(XN0, XN0.replace("l=0.15", "l=0.145"), "poly.1a",
+                 id="gate shorter than poly.1a"),
+])
+def test_device_sizes_past_the_floors(tmp_path, line, new, rule):
+    with pytest.raises(TargeError) as exc:
+        _draw_with(tmp_path, line, new)
+    assert new.split()[0] in str(exc.value) and rule in str(exc.value)

@@ -1,5 +1,5 @@
-"""Bad input end to end through `targe draw`: each fault is a clear error naming the file and the
-item, the exit status is not zero, and the output folder is left without a file.
+"""`targe draw` end to end: good input writes every view; each bad input is a clear error naming the
+file and the item, the exit status is not zero, and the output folder is left without a file.
 
 The command reads cells/ and rules/sky130.toml of the tree; a test that breaks a copy of them runs
 the same command with build.draw pointed at the copy (its cells_dir= and rules_path=)."""
@@ -134,15 +134,28 @@ def test_no_partial_output_when_a_later_cell_fails(tmp_path, capsys, cells):
     _fails(capsys, tmp_path / "out", [sp], "inv_1", "tap_1")
 
 
-def test_no_view_left_when_a_writer_fails(tmp_path, capsys):
-    # A file where the record folder belongs: the record cannot be written after the GDS, LEF and CDL.
-    out = tmp_path / "out"
+def _blocked_record_folder(out):
+    """A file where the record folder belongs: the record cannot be written after the GDS, LEF, CDL."""
     (out / "t8").mkdir(parents=True)
     blocker = out / "t8" / "record"
     blocker.write_text("")
+    return blocker
+
+
+def test_no_view_left_when_a_writer_fails(tmp_path, capsys):
+    out = tmp_path / "out"
+    blocker = _blocked_record_folder(out)
     try:
         rc, _ = draw(capsys, out, "inv_1")
     except OSError:
         rc = None
     assert rc != 0
     assert files_under(out) == [blocker]
+
+
+def test_unwritable_output_is_a_clear_error(tmp_path, capsys):
+    out = tmp_path / "out"
+    blocker = _blocked_record_folder(out)
+    rc, io = draw(capsys, out, "inv_1")
+    assert rc != 0
+    assert io.err.startswith("targe: error: ") and str(blocker) in io.err

@@ -50,7 +50,7 @@ def test_gds_units(tmp_path, drawn):
 # -- LEF through OpenROAD -------------------------------------------------------------------------
 def _openroad(tmp_path, lef_path, macro):
     if shutil.which("openroad") is None or not TLEF.exists():
-        pytest.skip("OpenROAD or the kit's technology LEF is not on this machine")
+        pytest.fail(f"OpenROAD or the kit's technology LEF ({TLEF}) is missing: the LEF check needs both")
     script = tmp_path / "read.tcl"
     script.write_text(f"""read_lef {TLEF}
 read_lef {lef_path}

@@ -67,12 +67,30 @@ def check_ports(name, sch, spec, stick, toml_path):
                         item=name)
 
 
+def check_sizes(sch, R):
+    """The schematic's sizes against the floors and model bins (review R1) and poly.1a: a schematic
+    that names nfet_01v8 under 0.42 um could not be simulated, whatever the layout."""
+    from .retarget.plan import check_finger, model_for
+    for d in sch.devices:
+        try:
+            check_finger(d, d.w, R)
+        except TargeError as exc:
+            raise SchematicError(str(exc), path=sch.path, item=d.name) from None
+        if model_for(d, d.w, R) != d.model:
+            raise SchematicError(f"a finger of {d.w / 1000:.3f} um is modelled as {model_for(d, d.w, R)}, "
+                                 f"not {d.model} ({R.cite('finger.nfet_01v8_min')})", path=sch.path, item=d.name)
+        if d.l < R.nm("poly.width"):
+            raise SchematicError(f"length {d.l / 1000:.3f} um is under {R.cite('poly.width')}",
+                                 path=sch.path, item=d.name)
+
+
 def draw(name, template_path, cells_dir=None, rules_path=None):
     """The source cell rendered in a template: (cell, stick, schematic)."""
     R = _rules.load(rules_path or _rules.DEFAULT)
     t = _template.load(template_path, R)
     py, sp, tm = cell_paths(name, cells_dir)
     sch = spice.parse(sp)
+    check_sizes(sch, R)
     spec = load_spec(tm)
     stick = load_stick(py, name)
     try:
@@ -123,10 +141,11 @@ def write_views(cell, stick, sch, out, command, only=None, devices=None):
                                             if sch.path.is_relative_to(ROOT) else sch.path))
             staged.append((part, p))
     except BaseException:
-        for part, _ in staged:
-            part.unlink(missing_ok=True)
         for kind in (only or paths):
-            paths[kind].with_name(paths[kind].name + ".part").unlink(missing_ok=True)
+            try:
+                paths[kind].with_name(paths[kind].name + ".part").unlink(missing_ok=True)
+            except OSError:
+                pass
         raise
     for part, p in staged:
         os.replace(part, p)

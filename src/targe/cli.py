@@ -52,6 +52,9 @@ def main(argv=None):
     except TargeError as exc:
         print(f"targe: error: {exc}", file=sys.stderr)
         return 1
+    except OSError as exc:
+        print(f"targe: error: {exc.filename or ''}: {exc.strerror or exc}", file=sys.stderr)
+        return 1
     return 0
 
 
