@@ -9,17 +9,23 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 CELLS_T8 := inv_1 tap_1
 T8_NAMES := $(addprefix targe_t8__,$(CELLS_T8))
-T8_VIEWS := $(foreach c,$(T8_NAMES),build/t8/gds/$(c).gds build/t8/lef/$(c).lef build/t8/cdl/$(c).cdl build/t8/record/$(c).json build/t8/mag/$(c).mag)
 CELLS_T7 := $(CELLS_T8)
 T7_NAMES := $(addprefix targe_t7__,$(CELLS_T7))
-T7_VIEWS := $(foreach c,$(T7_NAMES),build/t7/gds/$(c).gds build/t7/lef/$(c).lef build/t7/cdl/$(c).cdl build/t7/record/$(c).json build/t7/mag/$(c).mag) build/t7/lef/targe_t7site.lef
 CORE     := $(wildcard src/targe/*.py src/targe/io/*.py) rules/sky130.toml
 RETARGET := $(wildcard src/targe/retarget/*.py) spec/spec.toml templates/t7.toml
 
 .PHONY: all t8 t7 check test signoff-t8 signoff-t7 signoff clean
 all: t8 t7
-t8: $(T8_VIEWS)
-t7: $(T7_VIEWS)
+# A library's views in one run of the tool each; the per-view rules below remake one view alone.
+t8: build/t8/views.stamp
+t7: build/t7/views.stamp
+build/t8/views.stamp: $(foreach c,$(CELLS_T8),cells/$(c).py cells/$(c).spice cells/$(c).toml) templates/t8.toml $(CORE)
+	$(TARGE) draw $(CELLS_T8) --template templates/t8.toml --out build
+	@touch $@
+build/t7/views.stamp: build/t8/views.stamp $(foreach c,$(CELLS_T7),cells/$(c).spice) $(CORE) $(RETARGET)
+	$(TARGE) retarget $(foreach c,$(T8_NAMES),build/t8/record/$(c).json) --to templates/t7.toml --out build
+	$(TARGE) site --template templates/t7.toml --out build
+	@touch $@
 
 # One rule per view, so that a fault's build remakes only the view it names.
 build/t8/gds/targe_t8__%.gds: cells/%.py cells/%.spice cells/%.toml templates/t8.toml $(CORE)

@@ -145,10 +145,7 @@ def _blocked_record_folder(out):
 def test_no_view_left_when_a_writer_fails(tmp_path, capsys):
     out = tmp_path / "out"
     blocker = _blocked_record_folder(out)
-    try:
-        rc, _ = draw(capsys, out, "inv_1")
-    except OSError:
-        rc = None
+    rc, _ = draw(capsys, out, "inv_1")
     assert rc != 0
     assert files_under(out) == [blocker]
 

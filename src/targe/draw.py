@@ -1,6 +1,8 @@
 """The stick model that cell sources draw, and the primitives they call.
 
-A cell is drawn on named columns (ordered left to right; placed in x by compaction) and the
+A cell is drawn on named columns (placed in x by compaction; their order is the left-to-right order
+of every pair of features that interact, while two columns with nothing between them that interacts
+may land at the same x or cross) and the
 template's tracks and bands (fixed in y):
 - strips of diffusion in the N or P band: region, gate, region, ... with each region's net and each
   gate's device (a schematic instance) — one finger per gate item;

@@ -47,7 +47,9 @@ MERGING = ("poly", "li1", "met1", "met2")   # same-net shapes on these may touch
 
 
 def rules_used():
-    """Every rule name the compactor asks the table for (tested against rules/sky130.toml)."""
+    """Every rule name the drawing path asks the table for: the compactor's pairs, the renderer's
+    enclosures, and the finger floors that build.check_sizes and the retargeter's plan read
+    (tested against rules/sky130.toml)."""
     names = set(_PAIRS.values())
     names |= {"licon.size", "licon.diff_enclosure", "licon.diff_enclosure_end", "licon.tap_enclosure_end",
               "licon.poly_enclosure", "licon.poly_enclosure_end", "licon.gate_space", "li1.width",

@@ -176,7 +176,11 @@ def check(t, R):
     """Hold every template number to the rules that bound it (a rule's name is in each message)."""
     H = t.height
     _need(t.pitches * t.pitch == H, t, "height", f"height {H} nm is not pitches x pitch")
-    _need(t.site_width > 0 and t.mcon_pitch % 5 == 0, t, "site.width", "site width must be positive")
+    # Cells are whole sites, and rail contacts and pin columns repeat once a site, so that abutted
+    # cells line up whatever their widths.
+    _need(t.site_width > 0, t, "site.width", "site width must be positive")
+    _need(t.pin_x_pitch == t.site_width, t, "pins.x_pitch", "the pin columns must repeat once a site")
+    _need(t.mcon_pitch == t.site_width, t, "rails.mcon_pitch", "the rail contacts must repeat once a site")
     _need(t.rail_met1 >= R.nm("met1.width"), t, "rails.met1_width", f"narrower than {R.cite('met1.width')}")
     _need(t.rail_li1 >= R.nm("li1.width"), t, "rails.li1_width", f"narrower than {R.cite('li1.width')}")
     N, P = t.bands["N"], t.bands["P"]
