@@ -14,7 +14,7 @@ T7_NAMES := $(addprefix targe_t7__,$(CELLS_T7))
 CORE     := $(wildcard src/targe/*.py src/targe/io/*.py) rules/sky130.toml
 RETARGET := $(wildcard src/targe/retarget/*.py) spec/spec.toml templates/t7.toml
 
-.PHONY: all t8 t7 check test signoff-t8 signoff-t7 signoff clean
+.PHONY: all t8 t7 check test signoff-t8 signoff-t7 signoff reports clean
 all: t8 t7
 # A library's views in one run of the tool each; the per-view rules below remake one view alone.
 t8: build/t8/views.stamp
@@ -79,3 +79,7 @@ check:
 
 clean:
 	rm -rf build
+
+# Short reports from the last sign-off runs (reports/area.md names the commit and the runs).
+reports:
+	$(PYTHON) -m targe.reports area
