@@ -2,8 +2,12 @@
 
 TARGE retargets dual-rail and pass-transistor standard cells on SKY130. A cell is drawn once, as
 Python on TARGE's geometry core, in the source template t8 (2.72 um rows that abut
-sky130_fd_sc_hd); TARGE re-emits it, refolded and compacted, in the dense template t7 (2.38 um),
-with its schematic, LEF, Liberty, Verilog and datasheet, and has both signed off.
+sky130_fd_sc_hd); TARGE re-emits it, refolded and compacted, in the dense template t7 (2.38 um,
+its own site targe_t7site), with its schematic, LEF and Magic views (Liberty, Verilog and datasheet
+are later steps of the plan), and has both libraries signed off.
+
+Built so far: inv_1 and tap_1 in both libraries. signoff/pending lists every cell, view, row and
+fault of the plan not built yet.
 
 ## Two commands
 
@@ -28,14 +32,26 @@ pytest, klayout) and Debian's make and git where missing, then runs `make check`
 
     src/targe/        the tool: geometry core, rules, templates, stick model, compaction, writers
     cells/NAME.py     a source cell's drawing; NAME.spice its schematic; NAME.toml its ports
-    templates/        t8.toml (source rows)
+    templates/        t8.toml (source rows), t7.toml (dense rows)
     rules/sky130.toml the design-rule table, each value with the kit rule it comes from
     spec/spec.toml    budgets and retargeting limits that no sign-off row holds
     signoff/          the sign-off configurations and signoff/pending
     benches/          ngspice decks for sign-off's [[bench]] rows
     studies/          sizing and comparison studies with their reports
+    reports/          short reports, each naming the run that made it
     docs/review.md    the design review's findings and what covers each
     tests/            pytest; tests/cases (inputs written here), tests/fixtures (taken from
                       elsewhere), tests/faults (deliberate-bug patches)
 
-Per-cell targets remake one view alone, e.g. `make build/t8/gds/targe_t8__inv_1.gds`.
+Per-cell targets remake one view alone, e.g. `make build/t8/gds/targe_t8__inv_1.gds`;
+`make build/t7/gds/targe_t7__inv_1.gds` retargets it from the t8 record.
+
+## The tool
+
+    targe draw inv_1 tap_1 --template templates/t8.toml --out build     # t8 views of source cells
+    targe retarget build/t8/record/targe_t8__inv_1.json --to templates/t7.toml --out build
+    targe site --template templates/t7.toml --out build                # targe_t7site's LEF
+    make reports                                                        # reports/area.md from the last sign-off
+
+Each view lands in build/TEMPLATE/{gds,lef,cdl,mag,record}/. The retargeter reads only the t8
+record and the source schematic, never the cell's drawing code.

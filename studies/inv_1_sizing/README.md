@@ -105,6 +105,17 @@ Kit reference in the same bench:
 | tt | 45.0 | 92.4 | 2.053 | 2.056 | 8.23 |
 | ss | 60.2 | 114.4 | 1.902 | 2.005 | 8.02 |
 
+## Since this run: the P band of t8 and two pfet fingers
+
+The sweep above was run against a t8 P band of 1.00 um (hd's). The t8 template has since ended its
+P band at 2.16 um, below a full-width hvtp stripe that keeps t8 cells clean beside hd cells in
+flipped rows (docs/review.md, R12), so one pfet finger is now at most 0.675 um. The chosen pfet of
+1.00 um in all is therefore drawn as two fingers of 0.50 um (m = 2 in cells/inv_1.spice); the
+schematic simulated here, one 1.00 um device, is the same width. `run.py` reads the bands from
+templates/t8.toml, so a new run marks the single-finger points above 0.675 um as not fitting; it
+was not run again after the change, and the rise/fall figures below are for the single 1.00 um
+device. The characteriser measures the drawn, extracted cell.
+
 ## Choice: nfet 0.42 um, pfet 1.00 um
 
 - At every nfet width tried, the equal-delay pfet (2.8 to 2.9 times wn at tt) is wider than the
