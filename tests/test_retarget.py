@@ -168,24 +168,25 @@ def test_garbled_record_fails(tmp_path):
         record.read(p)
 
 
-def test_record_missing_part_fails(tmp_path, drawn):
+def _edited_record(tmp_path, drawn, edit):
+    """inv_1's record written to tmp_path, then changed by edit(data)."""
     cell, stick, sch = drawn["inv_1"]
     p = tmp_path / "r.json"
     record.write(cell, stick, p, sch.path)
     data = json.loads(p.read_text())
-    del data["stick"]
+    edit(data)
     p.write_text(json.dumps(data))
+    return p
+
+
+def test_record_missing_part_fails(tmp_path, drawn):
+    p = _edited_record(tmp_path, drawn, lambda d: d.pop("stick"))
     with pytest.raises(RecordError, match="stick"):
         record.read(p)
 
 
 def test_record_disagreeing_with_schematic_fails(tmp_path, drawn):
-    cell, stick, sch = drawn["inv_1"]
-    p = tmp_path / "r.json"
-    record.write(cell, stick, p, sch.path)
-    data = json.loads(p.read_text())
-    data["devices"][0]["finger_width_um"] = 0.5
-    p.write_text(json.dumps(data))
+    p = _edited_record(tmp_path, drawn, lambda d: d["devices"][0].update(finger_width_um=0.5))
     with pytest.raises(RecordError, match="XN0"):
         retarget(p, T7)
 

@@ -118,8 +118,9 @@ def _wire_new_region(s, strip, region, run):
         s.vwire(region.net, region.col, "rail", f"strip:{strip.name}")
         return
     twin = next(it for it in run if isinstance(it, Region) and it.net == region.net)
-    s.vwire(region.net, region.col, f"strip:{strip.name}", f"strip:{strip.name}")
-    raise RemapError(f"new region of {region.net} on {region.col} needs a track to {twin.col}; "
+    # Joining it needs a wire over the columns between (a met1 jumper where li1 of other nets
+    # stands in the way), which remap does not draw yet: refused, and listed in signoff/pending.
+    raise RemapError(f"new region of {region.net} on {region.col} needs a wire to {twin.col}; "
                      f"not supported yet", item=s.cell)
 
 
