@@ -53,6 +53,25 @@ build/t7/mag/targe_t7__%.mag: build/t8/record/targe_t8__%.json cells/%.spice $(C
 build/t7/lef/targe_t7site.lef: templates/t7.toml $(CORE)
 	$(TARGE) site --template templates/t7.toml --out build
 
+# Plan step 3: each library extracted by sign-off (build/extracted/CELL.spice), characterised at
+# every corner of its limits file in one pool of workers, its Liberty (build/lib/tN) and Verilog
+# (build/tN/verilog) written. `make update-views` copies the built views into views/tN, which
+# sign-off's [[rebuilt]] compares with the built ones.
+CHAR_SRC := $(wildcard src/targe/char/*.py src/targe/views/*.py) spec/spec.toml
+.PHONY: char update-views
+char: build/char.stamp
+build/%/extract.stamp: build/%/views.stamp signoff/%.toml signoff/%.limits.toml
+	signoff extract signoff/$*.toml
+	@touch $@
+build/char.stamp: build/t8/extract.stamp build/t7/extract.stamp $(CHAR_SRC) $(wildcard cells/*.toml) $(CORE)
+	$(TARGE) char t8 t7
+	$(TARGE) views t8 t7
+	@touch $@
+update-views: all char
+	for t in t8 t7; do rm -rf views/$$t && mkdir -p views/$$t/lef views/$$t/lib views/$$t/verilog views/$$t/cdl && \
+	  cp build/$$t/lef/*.lef views/$$t/lef/ && cp build/lib/$$t/*.lib views/$$t/lib/ && \
+	  cp build/$$t/verilog/*.v views/$$t/verilog/ && cp build/$$t/cdl/*.cdl views/$$t/cdl/ || exit 1; done
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -63,7 +82,7 @@ signoff-t7: t7
 
 # Both libraries side by side (the plan's section 15: split cores); each run's output is kept
 # whole and printed in turn, and either failing fails the stage.
-signoff: t8 t7
+signoff: t8 t7 char
 	@mkdir -p build/logs
 	@signoff run signoff/t8.toml > build/logs/signoff-t8.out 2>&1 & p8=$$!; \
 	 signoff run signoff/t7.toml > build/logs/signoff-t7.out 2>&1 & p7=$$!; \
@@ -75,6 +94,7 @@ signoff: t8 t7
 check:
 	$(STAGE) install_and_unit_tests_min -- $(MAKE) --no-print-directory test
 	$(STAGE) draw_retarget_views_min -- $(MAKE) --no-print-directory all
+	$(STAGE) extract_and_characterise_min -- $(MAKE) --no-print-directory char
 	$(STAGE) signoff_min -- $(MAKE) --no-print-directory signoff
 
 clean:
@@ -83,3 +103,14 @@ clean:
 # Short reports from the last sign-off runs (reports/area.md names the commit and the runs).
 reports:
 	$(PYTHON) -m targe.reports area
+
+# The plan's section 9: TARGE's cells against the kit's, extracted, at both corners of
+# signoff/t8.limits.toml (targe compare CORNER); writes reports/compare_{tt,ss}.{md,csv}.
+.PHONY: compare
+compare: all
+	signoff extract signoff/t8.toml
+	signoff extract signoff/t7.toml
+	kit=$$($(PYTHON) -c 'from targe.compare import kit_cells; print(*kit_cells())') && test -n "$$kit" && \
+	 signoff extract signoff/t8.toml $$kit
+	$(TARGE) compare tt
+	$(TARGE) compare ss

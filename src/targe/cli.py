@@ -22,7 +22,19 @@ def main(argv=None):
     st = sub.add_parser("site", help="write the LEF of a template's own site")
     st.add_argument("--template", required=True)
     st.add_argument("--out", default="build")
+    ch = sub.add_parser("char", help="characterise a library's extracted cells and write its Liberty")
+    ch.add_argument("libs", nargs="+", metavar="LIB", help="t8, t7")
+    ch.add_argument("--corner", action="append", help="a corner of the library (default: all)")
+    ch.add_argument("--out", default="build")
+    vw = sub.add_parser("views", help="write a library's Verilog from its typical Liberty")
+    vw.add_argument("libs", nargs="+", metavar="LIB")
+    vw.add_argument("--out", default="build")
+    cp = sub.add_parser("compare", help="TARGE's extracted cells against the kit's at one corner")
+    cp.add_argument("corner")
     args = ap.parse_args(argv)
+    if args.cmd == "compare":
+        from . import compare
+        return compare.main([args.corner], prog="targe compare")
     try:
         if args.cmd == "draw":
             from . import build
@@ -49,6 +61,12 @@ def main(argv=None):
         elif args.cmd == "site":
             from . import build
             print(build.write_site(args.template, args.out))
+        elif args.cmd == "char":
+            from .char import command
+            command.char(args.libs, args.corner, args.out)
+        elif args.cmd == "views":
+            from .char import command
+            command.views(args.libs, args.out)
     except TargeError as exc:
         print(f"targe: error: {exc}", file=sys.stderr)
         return 1

@@ -1,0 +1,346 @@
+"""The characteriser's jobs and their pool.
+
+A job is (cell, corner, arc): one ngspice process at a time, one thread each, in its own folder
+build/char/LIB/CORNER/CELL/ARC/RUN. The jobs of every cell and corner asked for share one pool of
+as many workers as this process may use cores (sched_getaffinity, so that a taskset limit holds).
+
+    static   every input state's operating point (leakage) and each input's charge over one
+             rising and one falling edge at the middle grid point (pin capacitance)
+    A_Y      the arc from input A to output Y:
+             survey  (only with more than one side state) every side state at the middle point and
+                     the grid's four corners; the slowest at the middle is kept for each output
+                     edge, and must still be the slowest at each corner
+             grid    the kept side state(s) over the whole grid
+             refineN the rows and columns added where a delay or slew table bends (grid.py), at
+                     most refine_rounds runs
+
+Energies are worked out when every job is done (they need the static job's leakage): from the
+supplies over each edge's window, less the load's C x vdd x (its swing in the window) where the
+supply charges it, less the leakage of the states before and after the output's 50 % crossing.
+"""
+import json
+import os
+import time
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import CharError, deck, grid, library, logic, ngspice
+from .logic import pick_slowest
+
+
+def workers():
+    """Cores this process may use: a taskset limit is honoured."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
+def _flip(d):
+    return "fall" if d == "rise" else "rise"
+
+
+def out_dirs(arc):
+    """The output's direction on the rising input and on the falling input."""
+    first = "rise" if arc.sense == "positive_unate" else "fall"
+    return first, _flip(first)
+
+
+def _state_name(st):
+    return logic.when(st) or "-"
+
+
+@dataclass
+class Job:
+    lib: object
+    corner: object
+    cell: str
+    arc: str                       # "static" or the arc's name (A_Y)
+    bench: deck.Bench
+    s: grid.Settings
+    arc_obj: object = None
+    runs: list = field(default_factory=list)
+
+    @property
+    def ident(self):
+        return dict(cell=self.cell, corner=self.corner.name, arc=self.arc)
+
+    def planned_runs(self):
+        if self.arc_obj is None:
+            return 1
+        return (1 if len(self.arc_obj.states) > 1 else 0) + 1 + self.s.refine_rounds
+
+    def _session(self, folder, name, sections, points_of):
+        def describe(tag, k):
+            pts = points_of.get(tag)
+            if pts is None or k >= len(pts):
+                return f"{tag} {k}"
+            sl, ld = pts[k]
+            return f"slew {sl:g} ns, load {ld:g} pF ({tag} {k})"
+        text = deck.deck(self.bench, f"targe char {self.cell} {self.arc} {name} at {self.corner.name} "
+                         f"({self.corner.vdd:g} V, {self.corner.temp:g} C)", sections)
+        r = ngspice.run(Path(folder) / name, text, sections, self.ident, describe)
+        self.runs.append((name, r.seconds, sum(x.count for x in sections)))
+        return r.points
+
+    def run(self, folder):
+        folder = Path(folder) / self.arc
+        if self.arc_obj is None:
+            return self._static(folder)
+        return self._arc(folder)
+
+    # -- leakage and pin capacitance --------------------------------------------------------------
+    def _static(self, folder):
+        spec, b = self.bench.spec, self.bench
+        states = spec.states()
+        sections = [deck.leakage(b, "leak", states)]
+        mid = self.s.middle
+        pin_arcs = {}
+        arcs = spec.arcs()
+        for p in spec.inputs:
+            a = next((x for x in arcs if x.related == p), None)
+            if a is None:
+                raise CharError(f"input {p} moves no output: its capacitance has no bench yet", **self.ident)
+            pin_arcs[p] = a
+            sections.append(deck.transient(b, f"pin{p}", p, a.output, out_dirs(a), a.states[0], [mid], self.s))
+        pts = self._session(folder, "run", sections, {f"pin{p}": [mid] for p in pin_arcs})
+        vdd = self.corner.vdd
+        leak = []
+        for st, v in zip(states, pts["leak"]):
+            p_w = -sum(b.level(kind) * v[f"i_{p.lower()}"] for p, kind in spec.supplies.items())
+            if p_w < 0:
+                raise CharError(f"the supplies take {p_w:.3e} W in state {_state_name(st)}: not a leakage",
+                                point=_state_name(st), **self.ident)
+            leak.append({"state": st, "when": logic.when(st), "value_nw": p_w * 1e9})
+        pins = {}
+        for p, a in pin_arcs.items():
+            v = pts[f"pin{p}"][0]
+            rise, fall = -v["qin1"] / vdd, v["qin2"] / vdd
+            for what, c in (("rising", rise), ("falling", fall)):
+                if not c > 0:
+                    raise CharError(f"the {what} input edge drew {c:.3e} F of charge over swing",
+                                    point=f"{p} at slew {mid[0]:g} ns, load {mid[1]:g} pF", **self.ident)
+            pins[p] = {"rise_capacitance_pf": rise * 1e12, "fall_capacitance_pf": fall * 1e12,
+                       "slew_ns": mid[0], "load_pf": mid[1], "side_state": a.states[0], "output": a.output}
+        return {"leakage": leak, "pins": pins}
+
+    # -- an arc -----------------------------------------------------------------------------------
+    def _arc(self, folder):
+        a, s = self.arc_obj, self.s
+        dirs = out_dirs(a)
+        edge_of = {dirs[0]: 1, dirs[1]: 2}   # output direction -> input edge (1 rising, 2 falling)
+        if len(a.states) > 1:
+            chosen = self._survey(folder, a, dirs, edge_of)
+        else:
+            chosen = {"rise": 0, "fall": 0}
+        used = sorted(set(chosen.values()))
+        slews, loads = list(s.slews), list(s.loads)
+        done = {i: {} for i in used}          # state index -> {(slew, load): values}
+        todo = [(sl, ld) for sl in slews for ld in loads]
+        name = "grid"
+        for rnd in range(s.refine_rounds + 1):
+            if todo:
+                secs = [deck.transient(self.bench, f"g{i}", a.related, a.output, dirs, a.states[i], todo, s)
+                        for i in used]
+                pts = self._session(folder, name, secs, {f"g{i}": todo for i in used})
+                for i in used:
+                    for p, v in zip(todo, pts[f"g{i}"]):
+                        done[i][p] = v
+            if rnd == s.refine_rounds:
+                break
+            tables = {}
+            for d in ("rise", "fall"):
+                i, e = chosen[d], edge_of[d]
+                tables[f"cell_{d}"] = [[done[i][(sl, ld)][f"d{e}"] * 1e9 for ld in loads] for sl in slews]
+                tables[f"{d}_transition"] = [[done[i][(sl, ld)][f"s{e}"] * 1e9 for ld in loads] for sl in slews]
+            new_s, new_c = grid.additions(slews, loads, tables, s)
+            if not new_s and not new_c:
+                break
+            slews, loads = sorted(slews + new_s), sorted(loads + new_c)
+            todo = [(sl, ld) for sl in slews for ld in loads if (sl, ld) not in done[used[0]]]
+            name = f"refine{rnd + 1}"
+        for i in used:
+            for (sl, ld), v in done[i].items():
+                self._settled(v, dirs, sl, ld)
+        return {"arc": a.name, "related": a.related, "output": a.output, "sense": a.sense,
+                "index_1": slews, "index_2": loads,
+                "state": {d: a.states[chosen[d]] for d in ("rise", "fall")},
+                "edge": {d: edge_of[d] for d in ("rise", "fall")},
+                "points": {d: [[done[chosen[d]][(sl, ld)] for ld in loads] for sl in slews] for d in ("rise", "fall")}}
+
+    def _settled(self, v, dirs, sl, ld):
+        vdd, tol = self.corner.vdd, self.s.settle_pct / 100.0 * self.corner.vdd
+        for e, d in ((1, dirs[0]), (2, dirs[1])):
+            start, end = (0.0, vdd) if d == "rise" else (vdd, 0.0)
+            if abs(v[f"ya{e}"] - start) > tol or abs(v[f"yb{e}"] - end) > tol:
+                raise CharError(f"the output had not settled within {self.s.settle_pct:g} % of its rail "
+                                f"(from {v[f'ya{e}']:.4g} V to {v[f'yb{e}']:.4g} V on the {d} edge): "
+                                f"the settling window (spec.toml [char] settle_ns) is too short",
+                                point=f"slew {sl:g} ns, load {ld:g} pF", **self.ident)
+
+    def _survey(self, folder, a, dirs, edge_of):
+        s = self.s
+        pts_list = [s.middle] + s.corners
+        secs = [deck.transient(self.bench, f"s{i}", a.related, a.output, dirs, st, pts_list, s)
+                for i, st in enumerate(a.states)]
+        pts = self._session(folder, "survey", secs, {f"s{i}": pts_list for i in range(len(a.states))})
+        chosen = {}
+        for d in ("rise", "fall"):
+            e = edge_of[d]
+            delays = {i: pts[f"s{i}"][0][f"d{e}"] for i in range(len(a.states))}
+            best = pick_slowest(delays)
+            for k, (sl, ld) in enumerate(pts_list[1:], 1):
+                mine = pts[f"s{best}"][k][f"d{e}"]
+                for i in range(len(a.states)):
+                    other = pts[f"s{i}"][k][f"d{e}"]
+                    if other - mine > max(s.bend_pct / 100 * mine, s.bend_ps * 1e-12):
+                        raise CharError(
+                            f"side state {_state_name(a.states[i])} is slower ({other * 1e12:.2f} ps) than "
+                            f"the state kept at the middle point, {_state_name(a.states[best])} "
+                            f"({mine * 1e12:.2f} ps), for the output's {d}", point=f"slew {sl:g} ns, load {ld:g} pF",
+                            **self.ident)
+            chosen[d] = best
+        return chosen
+
+
+def plan(lib, corners, s, cells=None, netlists=None, models=deck.MODELS):
+    """Every job of the given corners and cells. netlists: {cell: path} in place of the extracted
+    ones (tests)."""
+    jobs = []
+    for corner in corners:
+        for cell in cells or lib.cells:
+            spec = logic.load_spec(lib.cell_toml(cell))
+            net = Path((netlists or {}).get(cell, lib.netlist(cell)))
+            ports = library.netlist_ports(net, cell)
+            if sorted(ports) != sorted(spec.ports):
+                raise CharError(f"the netlist's ports {ports} are not the cell's {sorted(spec.ports)}",
+                                cell=cell, path=net)
+            b = deck.Bench(cell, spec, ports, net, corner, models)
+            jobs.append(Job(lib, corner, cell, "static", b, s))
+            for a in spec.arcs():
+                jobs.append(Job(lib, corner, cell, a.name, b, s, a))
+    return jobs
+
+
+def planned_runs(jobs):
+    """The most ngspice runs the jobs can make, by corner."""
+    out = {}
+    for j in jobs:
+        out[j.corner.name] = out.get(j.corner.name, 0) + j.planned_runs()
+    return out
+
+
+def execute(jobs, folder, n=None):
+    """Run the jobs in a pool of n workers (default: the cores this process may use). The first
+    failure stops the jobs not yet started, and is raised when the running ones have ended."""
+    n = n or workers()
+    results = {}
+    with ThreadPoolExecutor(max_workers=n) as pool:
+        futs = {pool.submit(j.run, Path(folder) / j.lib.key / j.corner.name / j.cell): j for j in jobs}
+        done, pending = wait(futs, return_when=FIRST_EXCEPTION)
+        for f in pending:
+            f.cancel()
+        wait(pending)
+        failed = [futs[f] for f in futs if f.done() and not f.cancelled() and f.exception()]
+        if failed:
+            first = min(failed, key=jobs.index)
+            raise next(f for f in futs if futs[f] is first).exception()
+        for f, j in futs.items():
+            results.setdefault(j.lib.key, {})[(j.corner.name, j.cell, j.arc)] = f.result()
+    return results
+
+
+def assemble(lib, corner, jobs, results):
+    """The characterisation of one corner: {library, corner, cells: {...}} for the Liberty writer."""
+    cells = {}
+    for j in jobs:
+        if j.corner != corner or j.arc != "static":
+            continue
+        st = results[(corner.name, j.cell, "static")]
+        spec = j.bench.spec
+        arcs = [_energies(a, results[(corner.name, j.cell, a.name)], st, j, corner)
+                for a in spec.arcs()]
+        cells[j.cell] = {"kind": spec.kind,
+                         "ports": spec.ports,
+                         "function": {y: logic.liberty_function(t) for y, t in spec.function.items()},
+                         "leakage": [{"when": x["when"], "value_nw": x["value_nw"]} for x in st["leakage"]],
+                         "pins": st["pins"], "arcs": arcs}
+    return {"library": lib.liberty_name(corner), "template": lib.key,
+            "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
+                       "temp": corner.temp, "conditions": corner.conditions},
+            "thresholds": {"delay_pct": deck.DELAY_PCT, "slew_low_pct": deck.SLEW_LOW_PCT,
+                           "slew_high_pct": deck.SLEW_HIGH_PCT},
+            "cells": cells}
+
+
+def _energies(a, r, static, job, corner):
+    """The arc's Liberty tables from its points: delays, slews (ns) and internal energies (pJ)."""
+    vdd = corner.vdd
+    leak = {logic.when(x["state"]): x["value_nw"] * 1e-9 for x in static["leakage"]}
+    b = job.bench
+    sup = deck.energy_supplies(b)
+    out = {"related": a.related, "output": a.output, "sense": a.sense,
+           "index_1": r["index_1"], "index_2": r["index_2"], "side_state": r["state"]}
+    for d in ("rise", "fall"):
+        e, st = r["edge"][d], r["state"][d]
+        before = leak[logic.when({**st, a.related: 0 if e == 1 else 1})]
+        after = leak[logic.when({**st, a.related: 1 if e == 1 else 0})]
+        delay, slew, energy = [], [], []
+        for i, sl in enumerate(r["index_1"]):
+            drow, srow, erow = [], [], []
+            for k, ld in enumerate(r["index_2"]):
+                v = r["points"][d][i][k]
+                ramp, tw, _ = deck.window(job.s, sl, ld)
+                t_start = deck.T0_NS * 1e-9 + (0 if e == 1 else ramp + tw)
+                t_end = t_start + ramp + tw
+                t_cross = t_start + ramp / 2 + v[f"d{e}"]
+                e_sup = -sum(b.level(b.spec.ports[p]) * v[f"q{e}_{p.lower()}"] for p in sup)
+                e_load = ld * 1e-12 * vdd * (v[f"yb{e}"] - v[f"ya{e}"]) if d == "rise" else 0.0
+                e_leak = before * (t_cross - t_start) + after * (t_end - t_cross)
+                drow.append(v[f"d{e}"] * 1e9)
+                srow.append(v[f"s{e}"] * 1e9)
+                erow.append((e_sup - e_load - e_leak) * 1e12)
+            delay.append(drow)
+            slew.append(srow)
+            energy.append(erow)
+        out[f"cell_{d}"], out[f"{d}_transition"], out[f"{d}_power"] = delay, slew, energy
+    return out
+
+
+def characterise(targets, out="build", s=None, n=None, cells=None, netlists=None, models=deck.MODELS,
+                 log=print):
+    """Characterise each (library, corners) of targets (corners None: all of the library's) in one
+    pool; write build/char/KEY/CORNER/results.json and return {(key, corner name): results}."""
+    s = s or grid.settings()
+    jobs, pairs = [], []
+    for lib, corners in targets:
+        corners = [lib.corner(c) if isinstance(c, str) else c for c in (corners or lib.corners)]
+        jobs += plan(lib, corners, s, cells, netlists=netlists, models=models)
+        pairs += [(lib, c) for c in corners]
+    folder = Path(out) / "char"
+    t0 = time.perf_counter()
+    results = execute(jobs, folder, n)
+    wall = time.perf_counter() - t0
+    out_all = {}
+    for lib, c in pairs:
+        mine = [j for j in jobs if j.lib is lib and j.corner == c]
+        res = assemble(lib, c, mine, results[lib.key])
+        runs = [r for j in mine for r in j.runs]
+        res["runs"] = {"count": len(runs), "seconds": round(sum(x for _, x, _ in runs), 1),
+                       "each": [{"cell": j.cell, "arc": j.arc, "run": name, "points": pts, "seconds": round(x, 2)}
+                                for j in mine for name, x, pts in j.runs]}
+        path = folder / lib.key / c.name / "results.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = path.with_name(path.name + ".part")
+        tmp.write_text(json.dumps(res, indent=1) + "\n")
+        os.replace(tmp, path)
+        out_all[(lib.key, c.name)] = res
+        log(f"targe char {lib.key} --corner {c.name}: {len(runs)} ngspice runs "
+            f"(planned at most {sum(j.planned_runs() for j in mine)}), "
+            f"{sum(x for _, x, _ in runs) / max(1, len(runs)):.1f} s per run")
+    runs = [r for j in jobs for r in j.runs]
+    secs = sum(x for _, x, _ in runs)
+    log(f"targe char: {len(runs)} ngspice runs in {wall:.1f} s on {n or workers()} workers; "
+        f"{secs / max(1, len(runs)):.1f} s per run")
+    return out_all

@@ -1,0 +1,125 @@
+"""Verilog views, as the kit writes sky130_fd_sc_hd's: a functional model of each cell with its
+supplies as ports under USE_POWER_PINS (supply1/supply0 otherwise), the function through a buf onto
+the output, and a specify block whose delays come from the typical corner's Liberty: each path's
+(rise, fall) is the cell_rise and cell_fall entry at the middle of the table's index, which a
+comment names. A cell with no signal pins (the tap) is a module of supply ports alone.
+"""
+from pathlib import Path
+
+from ..char import CharError, liberty, logic
+from ..char.liberty import KIND_ORDER, POWER_KINDS
+
+SUPPLY_NET = {"power": "supply1", "nwell": "supply1", "ground": "supply0", "pwell": "supply0"}
+SPECIFY_SENSE = {"negative_unate": "-=>", "positive_unate": "+=>", "non_unate": "=>"}
+
+
+class VerilogError(CharError):
+    pass
+
+
+def _at(index, value, what, cell):
+    """The position of value in a Liberty index (read back from text: to 1e-9 relative)."""
+    for i, x in enumerate(index):
+        if abs(x - value) <= 1e-9 * max(abs(x), abs(value)):
+            return i
+    raise VerilogError(f"{what} {value:g} is not in the table's index {index}", cell=cell)
+
+
+def delays(lib_group, cell, middle):
+    """{(related, output): (sense, rise ns, fall ns, note)} from the Liberty's tables of a cell, each
+    the table's entry at middle = (slew ns, load pF), the middle point of spec/spec.toml [char]."""
+    try:
+        c = lib_group.one("cell", cell)
+    except CharError as exc:
+        raise VerilogError(str(exc), cell=cell) from None
+    out = {}
+    for pin in c.find("pin"):
+        for t in pin.find("timing"):
+            rel = t.attrs.get("related_pin")
+            sense = t.attrs.get("timing_sense")
+            if rel is None or sense not in SPECIFY_SENSE:
+                raise VerilogError(f"a timing group of pin {pin.args[0]} has no related_pin or sense", cell=cell)
+            vals = {}
+            for kind in ("cell_rise", "cell_fall"):
+                i1, i2, v = liberty.table(t.one(kind))
+                i, j = _at(i1, middle[0], "slew", cell), _at(i2, middle[1], "load", cell)
+                if len(v) != len(i1) or any(len(r) != len(i2) for r in v):
+                    raise VerilogError(f"{kind} of {rel} -> {pin.args[0]} is not {len(i1)} x {len(i2)}", cell=cell)
+                vals[kind] = (v[i][j], i1[i], i2[j], i, j)
+            r, f = vals["cell_rise"], vals["cell_fall"]
+            note = (f"cell_rise, cell_fall at slew {r[1]:g} ns, load {r[2]:g} pF "
+                    f"(index_1[{r[3]}], index_2[{r[4]}]: the middle point of spec/spec.toml [char])")
+            out[(rel, pin.args[0])] = (sense, r[0], f[0], note)
+    return out
+
+
+def module(cell, spec, paths=None, source=None, header=()):
+    """The Verilog of one cell. spec: logic.CellSpec; paths: delays() of the cell (none for a cell with
+    no arcs); source: the Liberty's name for the comment."""
+    paths = paths or {}
+    ports = spec.ports
+    sup = sorted((p for p, k in ports.items() if k in POWER_KINDS), key=lambda p: (KIND_ORDER.index(ports[p]), p))
+    sig = spec.outputs + spec.inputs
+    want = {(a.related, a.output) for a in spec.arcs()}
+    if set(paths) != want:
+        raise VerilogError(f"the Liberty's arcs {sorted(paths)} are not the function's {sorted(want)}", cell=cell)
+    guard = cell.upper() + "_V"
+    out = [f"// {h}" for h in header]
+    what = ", ".join(f"{y} = {logic.verilog_expression(t)}" for y, t in spec.function.items()) or "no logic"
+    out += [f"// {cell}: {what}.", "", f"`ifndef {guard}", f"`define {guard}", "",
+            "`timescale 1ns / 1ps", "`default_nettype none", "", "`celldefine", f"module {cell} ("]
+    if sig:
+        out.append(",\n".join(f"    {p}" for p in sig))
+    out.append("`ifdef USE_POWER_PINS")
+    if sig and sup:
+        out.append("    ,")
+    if sup:
+        out.append(",\n".join(f"    {p}" for p in sup))
+    out += ["`endif", ");", ""]
+    if sig:
+        out += [f"    output {p};" for p in spec.outputs] + [f"    input  {p};" for p in spec.inputs] + [""]
+    out.append("`ifdef USE_POWER_PINS")
+    out += [f"    input  {p};" for p in sup]
+    out.append("`else")
+    out += [f"    {SUPPLY_NET[ports[p]]} {p};" for p in sup]
+    out += ["`endif", ""]
+    if not sig:
+        out.append("    // No contents.")
+    for k, y in enumerate(spec.outputs):
+        out += [f"    wire {y}_out;", f"    assign {y}_out = {logic.verilog_expression(spec.function[y])};",
+                f"    buf buf{k} ({y}, {y}_out);"]
+    if paths:
+        out += ["", "    specify", f"        // (rise, fall) in ns, from {source}"]
+        for (rel, y), (sense, r, f, note) in sorted(paths.items()):
+            out += [f"        // {rel} -> {y}: {note}",
+                    f"        ({rel} {SPECIFY_SENSE[sense]} {y}) = ({r:.3f}, {f:.3f});"]
+        out.append("    endspecify")
+    out += ["endmodule", "`endcelldefine", "", "`default_nettype wire", f"`endif  // {guard}", ""]
+    return "\n".join(out)
+
+
+def write(lib, out, header, middle=None):
+    """The Verilog of every cell of a library (char.library.Library) from its typical Liberty under
+    out; returns the paths written."""
+    from ..io.spice import atomic_write
+    from ..char import grid
+    middle = middle or grid.settings().middle
+    corner = lib.typical()
+    lib_path = lib.liberty_path(out, corner)
+    try:
+        top = liberty.read(Path(lib_path).read_text())
+    except FileNotFoundError:
+        raise VerilogError("the typical Liberty is missing: run `targe char` first", path=lib_path) from None
+    except CharError as exc:
+        raise VerilogError(str(exc), path=lib_path) from None
+    texts = {}
+    for cell in lib.cells:
+        spec = logic.load_spec(lib.cell_toml(cell))
+        paths = delays(top, cell, middle) if spec.arcs() else {}
+        texts[cell] = module(cell, spec, paths, f"{lib_path.name}", header)
+    written = []
+    for cell, text in texts.items():
+        p = lib.verilog_path(out, cell)
+        atomic_write(p, text)
+        written.append(p)
+    return written

@@ -3,8 +3,8 @@
 TARGE retargets dual-rail and pass-transistor standard cells on SKY130. A cell is drawn once, as
 Python on TARGE's geometry core, in the source template t8 (2.72 um rows that abut
 sky130_fd_sc_hd); TARGE re-emits it, refolded and compacted, in the dense template t7 (2.38 um,
-its own site targe_t7site), with its schematic, LEF and Magic views (Liberty, Verilog and datasheet
-are later steps of the plan), and has both libraries signed off.
+its own site targe_t7site), with its schematic, LEF, Magic, Liberty and Verilog views (datasheets
+are a later step of the plan), and has both libraries signed off.
 
 Built so far: inv_1 and tap_1 in both libraries. signoff/pending lists every cell, view, row and
 fault of the plan not built yet.
@@ -30,7 +30,9 @@ pytest, klayout) and Debian's make and git where missing, then runs `make check`
 
 ## Layout of the tree
 
-    src/targe/        the tool: geometry core, rules, templates, stick model, compaction, writers
+    src/targe/        the tool: geometry core, rules, templates, stick model, compaction, writers,
+                      retarget/ (plan, remap), char/ (characteriser, Liberty), views/ (Verilog)
+    views/t8, views/t7  committed LEF, Liberty, Verilog and CDL, equal to the rebuilt ones
     cells/NAME.py     a source cell's drawing; NAME.spice its schematic; NAME.toml its ports
     templates/        t8.toml (source rows), t7.toml (dense rows)
     rules/sky130.toml the design-rule table, each value with the kit rule it comes from
@@ -51,7 +53,10 @@ Per-cell targets remake one view alone, e.g. `make build/t8/gds/targe_t8__inv_1.
     targe draw inv_1 tap_1 --template templates/t8.toml --out build     # t8 views of source cells
     targe retarget build/t8/record/targe_t8__inv_1.json --to templates/t7.toml --out build
     targe site --template templates/t7.toml --out build                # targe_t7site's LEF
-    make reports                                                        # reports/area.md from the last sign-off
+    make char            # signoff extract, then characterise both libraries (build/lib/tN)
+    make update-views    # copy the built LEF, Liberty, Verilog and CDL into views/tN (commit them)
+    make compare         # reports/compare_{tt,ss}.{md,csv}: extracted cells against the kit's
+    make reports         # reports/area.md from the last sign-off
 
 Each view lands in build/TEMPLATE/{gds,lef,cdl,mag,record}/. The retargeter reads only the t8
 record and the source schematic, never the cell's drawing code.

@@ -15,9 +15,9 @@ runs them.
 | R3 | both domino cells footed; inputs rise only during evaluation; CLK-to-output with data set first | drd_fa_1 and msdrd_fa_1, plan steps 6 and 7 | plan steps 6, 7 |
 | R4 | the keeper-via fault fails lvs and a port-only static-evaluation row | plan:fault:keeper_via, plan:spec:static_eval | plan step 6 |
 | R5 | the retarget check fails on a missing figure or a failed session whether the cell is listed or not | plan:check:retarget | plan step 4 |
-| R6 | every search simulates both ends of its window first | plan:char (the characteriser) | plan step 3 |
-| R7 | a 2-core budget of 50 minutes by stage, printed by CI; the two sign-offs side by side | .ci/run and `make check` print each stage beside spec/spec.toml's [budget] (targe.stage); `make signoff` runs both libraries at once; the measurements are in reports/stages.md | built (extract and characterise, blocks: not built yet) |
-| R8 | the characteriser's job is (cell, corner, arc), slowest side state found once | plan:char, plan:budget:characterise | plan step 3 |
+| R6 | every search simulates both ends of its window first | src/targe/char/search.py; test_char.py: test_a_window_that_does_not_bracket_fails (both verdicts), test_bisection_finds_the_edge_in_both_orientations, test_a_window_that_brackets_only_past_its_edge_fails; no deck uses a search yet (pending row plan:char:pairs_and_when) | built, not yet used |
+| R7 | a 2-core budget of 50 minutes by stage, printed by CI; the two sign-offs side by side | .ci/run and `make check` print each stage beside spec/spec.toml's [budget] (targe.stage); `make signoff` runs both libraries at once; the measurements are in reports/stages.md | built (the blocks stage: plan step 5) |
+| R8 | the characteriser's job is (cell, corner, arc), slowest side state found once | src/targe/char (runner, survey); test_char.py: test_each_job_runs_in_its_own_folder_with_one_thread, test_survey_keeps_the_slowest_state_whatever_its_place, test_survey_fails_when_another_state_is_slower_at_a_corner, test_planned_runs_are_within_the_budget; reports/char_budget.md measures 16 s a run and extrapolates the twelve cells past the budget (pending row plan:budget:characterise) | built; budget over for twelve cells |
 | R9 | t7 keeps fewer tracks; cells use t8's portable tracks first; remap jogs into the channel before it fails | templates/t8.toml marks portable tracks; test_retarget.py: test_portable_tracks_keep_their_names, test_band_with_more_wires_than_tracks_jogs, test_band_that_cannot_jog_fails_naming_band_and_nets, test_each_source_cell_retargets | built |
 | R10 | per-cell make targets; a fault's build remakes only the patched cell's GDS and CDL | Makefile rules per view and cell; the narrow_finger [[fault]] builds `make build/t7/gds/targe_t7__inv_1.gds build/t7/cdl/targe_t7__inv_1.cdl` | built |
 | R11 | the .mag round trip needs FIXED_BBOX and MASKHINTS | test_mag.py: test_magic_writes_the_layer_as_drawn, one case per layer and cell, both libraries | built |
@@ -30,6 +30,7 @@ runs them.
 | R13 | A tap cell's implant beside a logic cell's implant of the same kind must touch it or keep nsd.2 / psd.2 from it corner to corner across the cell edge: t7's first tap failed nsdm.1 in sign-off's drc. | template.check holds every tap implant strip to the logic cells' implants and to nsd.1 width | test_t7_template.py: test_number_past_its_rule_fails[tap.nsdm.1.0-...] |
 | R14 | A horizontal wire that spans a column whose own feature comes too near it in y is refused ("stands inside"), not compacted around: the compactor keeps the drawn column order and does not move a feature out of a wire's span. Seen when a first draft of a planted fault narrowed inv_1's pfet. | a stated limit: refused with a DrawError naming both features, so a cell source orders its columns to avoid it | test_misses.py: test_wire_spanning_a_column_too_close_in_y_is_refused |
 | R15 | Refolding a device to more fingers adds regions; a new region of a signal net needs a track to join its net, which remap does not yet draw. | refused with a RemapError naming device and region; listed | test_misses.py: test_refold_adds_a_signal_region (a strict xfail); pending row plan:remap:new_signal_region |
+| R16 | The plan's pfet_01v8 (not hd's hvt pfet) leaks far more with the pfet off: `targe compare` measured inv_1 at 143 pW (tt) and 1165 pW (ss) with A high, against 5.9 and 6.3 pW for sky130_fd_sc_hd__inv_1 (reports/compare_tt.md, compare_ss.md, the runs they name). Its delay is 0.74 (tt) and 0.82 (ss) of the kit's, its energy per cycle 0.95. | The specification has no leakage limit; listed for the plan's decision (a limit, or pfet_01v8_hvt where speed allows) | pending row plan:spec:leakage |
 
 ## Second review of the plan (five cases)
 
