@@ -2,11 +2,10 @@
 import importlib.util
 import os
 import subprocess
-import tomllib
 from pathlib import Path
 
 from . import ROOT, rules as _rules, template as _template
-from .errors import DrawError, SchematicError, TargeError
+from .errors import DrawError, SchematicError, TargeError, read_toml
 from .io import gds, lef, mag, record, spice
 from .render import render
 
@@ -30,12 +29,7 @@ def cell_paths(name, cells_dir=None):
 
 
 def load_spec(path):
-    try:
-        spec = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise TargeError("cell description not found", path=path) from None
-    except tomllib.TOMLDecodeError as exc:
-        raise TargeError(f"not valid TOML: {exc}", path=path) from None
+    spec = read_toml(path)
     if "ports" not in spec or not isinstance(spec["ports"], dict):
         raise TargeError("missing [ports]", path=path)
     return spec

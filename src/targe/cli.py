@@ -3,7 +3,7 @@ import argparse
 import sys
 import time
 
-from .errors import TargeError
+from .errors import TargeError, print_error
 
 
 def main(argv=None):
@@ -67,12 +67,8 @@ def main(argv=None):
         elif args.cmd == "views":
             from .char import command
             command.views(args.libs, args.out)
-    except TargeError as exc:
-        print(f"targe: error: {exc}", file=sys.stderr)
-        return 1
-    except OSError as exc:
-        print(f"targe: error: {exc.filename or ''}: {exc.strerror or exc}", file=sys.stderr)
-        return 1
+    except (TargeError, OSError) as exc:
+        return print_error(exc)
     return 0
 
 

@@ -33,12 +33,11 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT
-from .errors import TargeError
+from .errors import TargeError, print_error, read_toml
 
 
 class CompareError(TargeError):
@@ -98,12 +97,7 @@ def pdk_root():
 # -- the corner ---------------------------------------------------------------------------------
 def read_corner(name, limits=None):
     limits = Path(limits or LIMITS)
-    try:
-        data = tomllib.loads(limits.read_text())
-    except FileNotFoundError:
-        raise CompareError("limits file not found", path=limits) from None
-    except tomllib.TOMLDecodeError as exc:
-        raise CompareError(f"not valid TOML: {exc}", path=limits) from None
+    data = read_toml(limits, CompareError)
     corners = data.get("corner", [])
     for c in corners:
         if c.get("name") != name:
@@ -777,12 +771,8 @@ def main(argv=None, prog="targe compare"):
     try:
         res, md, cv = compare(args.corner, args.extracted, args.run, args.out,
                               command=" ".join([prog] + argv))
-    except TargeError as exc:
-        print(f"targe: error: {exc}", file=sys.stderr)
-        return 1
-    except OSError as exc:
-        print(f"targe: error: {exc.filename or ''}: {exc.strerror or exc}", file=sys.stderr)
-        return 1
+    except (TargeError, OSError) as exc:
+        return print_error(exc)
     for arc, cells, *_ in res.arcs:
         for c in cells:
             f = c.figures

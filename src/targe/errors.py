@@ -45,3 +45,27 @@ class CompactionError(TargeError):
 
 class RecordError(TargeError):
     pass
+
+
+def read_toml(path, error=TargeError):
+    """A TOML input read whole; a missing or garbled file is an `error` naming the file."""
+    import tomllib
+    from pathlib import Path
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise error("not found", path=path) from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
+        raise error(f"not valid TOML: {exc}", path=path) from None
+
+
+def print_error(exc, stream=None):
+    """The command line's one form of error: `targe: error: ...`, for TargeError and OSError."""
+    import sys
+    stream = stream or sys.stderr
+    if isinstance(exc, OSError):
+        print(f"targe: error: {exc.filename or ''}: {exc.strerror or exc}", file=stream)
+    else:
+        print(f"targe: error: {exc}", file=stream)
+    return 1

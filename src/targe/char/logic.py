@@ -8,11 +8,11 @@ Function syntax, as Liberty writes it: names, 0 and 1, ! or ~ (not), & or * (and
 import itertools
 import math
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import CharError
+from ..errors import read_toml
 
 SUPPLY_KINDS = {"power": "vdd", "ground": 0.0, "nwell": "vdd", "pwell": 0.0}
 SIGNAL_KINDS = {"input", "output"}
@@ -201,12 +201,7 @@ def load_spec(path):
     """cells/NAME.toml as a CellSpec; a port of an unknown kind, or a function over names that are
     not its inputs, is an error naming the file."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CharError("cell description not found", path=path) from None
-    except tomllib.TOMLDecodeError as exc:
-        raise CharError(f"not valid TOML: {exc}", path=path) from None
+    data = read_toml(path, CharError)
     ports = data.get("ports")
     if not isinstance(ports, dict) or not ports:
         raise CharError("missing [ports]", path=path)
