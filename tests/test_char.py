@@ -1,6 +1,6 @@
 """The characteriser: an inverter's delay and energy beside a hand calculation (R_on x C, C x vdd^2)
 and beside a second, independent ngspice deck; pin capacitance and leakage of a cell of ideal
-elements beside charge over swing and V^2 / R worked by hand; a failed ngspice run, a non-converging
+elements beside charge over swing and V^2 / R in closed form; a failed ngspice run, a non-converging
 one and an unparsed measurement each fail, naming cell, corner, arc and point; the bisection's
 bracket check in both orders; the slowest-side-state pick with unequal values in both orders; the
 planned run count within spec/spec.toml's budget; the pool's size from the cores allowed.
@@ -38,7 +38,7 @@ def inverter_netlist(folder):
     return path
 
 
-# An inverter of ideal elements, for figures worked by hand and for failures: C_GND from A to ground,
+# An inverter of ideal elements, for figures in closed form and for failures: C_GND from A to ground,
 # C_MILLER from A to Y, whose level an ideal source sets (so A's charge over a whole edge is
 # C_GND x vdd + C_MILLER x 2 vdd), R_LEAK between the rails (leakage vdd^2 / R_LEAK), and an output
 # resistance R_OUT into the load.
@@ -216,7 +216,7 @@ def test_each_job_runs_in_its_own_folder_with_one_thread(sims):
         assert "set num_threads=1" in (d / "deck.sp").read_text() and ".option seed=1" in (d / "deck.sp").read_text()
 
 
-# -- figures of a cell of ideal elements, worked by hand --------------------------------------------
+# -- figures of a cell of ideal elements, in closed form ----------------------------------------------
 def test_pin_capacitance_and_leakage_beside_the_hand_calculation(tmp_path):
     b = bench(ideal_netlist(tmp_path / "net"), models=None)
     job = runner.Job(t8(), b.corner, CELL, "static", b, settings())

@@ -2,7 +2,7 @@
 OpenSTA with no warning (and by Yosys), and read back by the project's own reader to the same
 figures; its area is the LEF's SIZE; the Verilog compiles in iverilog with and without power pins,
 and simulates the function with the Liberty's middle delays; a garbled characterisation fails the
-writer. The characterisation here is written by hand (no ngspice); every file goes to tmp_path."""
+writer. The characterisation results here are literals in the test (no ngspice); every file goes to tmp_path."""
 import copy
 import json
 import math
