@@ -53,3 +53,10 @@ def test_number_past_its_rule_fails(tmp_path, R, key, value, rule):
 def test_number_at_its_rule_loads(tmp_path, R, key, value):
     path = write_template(tmp_path / "t7.toml", {key: value}, data=t7_data())
     template.load(path, R)
+
+
+def test_both_libraries_sign_off_at_the_same_corners():
+    # targe compare reads its corners from t8.limits.toml alone; t7's must stay the same.
+    t8 = tomllib.loads((ROOT / "signoff" / "t8.limits.toml").read_text())["corner"]
+    t7 = tomllib.loads((ROOT / "signoff" / "t7.limits.toml").read_text())["corner"]
+    assert t8 == t7

@@ -368,9 +368,6 @@ class Renderer:
             return
         if a.net and a.net == b.net and DRAWN[a.cls] == DRAWN[b.cls] and DRAWN[a.cls] in MERGING:
             return
-        if a.cls in ("dcon",) and b.cls == "poly" or b.cls == "dcon" and a.cls == "poly":
-            # a gate's own contacts stand on other columns; a contact under a poly of its column is a fault
-            pass
         if _ygap(a, b) < self.R.nm(rule):
             raise DrawError(f"{a.name} and {b.name} share column {a.col} and are closer in y than "
                             f"{self.R.cite(rule)}", item=self.s.cell)

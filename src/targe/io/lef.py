@@ -20,7 +20,7 @@ def macro(cell, header=()):
     out.append(f"  FOREIGN {cell.name} ;")
     out.append("  ORIGIN 0.000 0.000 ;")
     out.append(f"  SIZE {_f(cell.width)} BY {_f(cell.height)} ;")
-    out.append("  SYMMETRY X Y ;" if not t.site_own else "  SYMMETRY X Y ;")
+    out.append("  SYMMETRY X Y ;")
     out.append(f"  SITE {t.site_name} ;")
     pinned = set()
     for net in sorted(cell.pins):
