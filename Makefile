@@ -14,7 +14,8 @@ T7_NAMES := $(addprefix targe_t7__,$(CELLS_T7))
 CORE     := $(wildcard src/targe/*.py src/targe/io/*.py) rules/sky130.toml
 RETARGET := $(wildcard src/targe/retarget/*.py) spec/spec.toml templates/t7.toml
 
-.PHONY: all t8 t7 check test signoff-t8 signoff-t7 signoff reports clean
+
+.PHONY: all t8 t7 check test test-extracted signoff-t8 signoff-t7 signoff reports clean
 all: t8 t7
 # A library's views in one run of the tool each; the per-view rules below remake one view alone.
 t8: build/t8/views.stamp
@@ -73,7 +74,15 @@ update-views: all char
 	  cp build/$$t/verilog/*.v views/$$t/verilog/ && cp build/$$t/cdl/*.cdl views/$$t/cdl/ || exit 1; done
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not extracted" tests
+
+# tests that simulate the netlists `signoff extract` wrote
+test-extracted: char
+	$(PYTHON) -m pytest -q -m extracted tests
+
+# the per-corner model deck that every simulation includes
+build/models/%.spice: $(wildcard src/targe/char/models.py)
+	$(TARGE) models $* --out build
 
 signoff-t8: t8
 	signoff run signoff/t8.toml
@@ -94,7 +103,7 @@ signoff: t8 t7 char
 check:
 	$(STAGE) install_and_unit_tests_min -- $(MAKE) --no-print-directory test
 	$(STAGE) draw_retarget_views_min -- $(MAKE) --no-print-directory all
-	$(STAGE) extract_and_characterise_min -- $(MAKE) --no-print-directory char
+	$(STAGE) extract_and_characterise_min -- $(MAKE) --no-print-directory test-extracted
 	$(STAGE) signoff_min -- $(MAKE) --no-print-directory signoff
 
 clean:

@@ -1,12 +1,6 @@
-"""The characteriser: an inverter's delay and energy beside a hand calculation (R_on x C, C x vdd^2)
-and beside a second, independent ngspice deck; pin capacitance and leakage of a cell of ideal
-elements beside charge over swing and V^2 / R in closed form; a failed ngspice run, a non-converging
-one and an unparsed measurement each fail, naming cell, corner, arc and point; the bisection's
-bracket check in both orders; the slowest-side-state pick with unequal values in both orders; the
-planned run count within spec/spec.toml's budget; the pool's size from the cores allowed.
-
-Nothing here needs a build: the inverter is the source schematic cells/inv_1.spice written under
-its library name into tmp_path, and every run folder is under tmp_path.
+"""The characteriser against hand calculations and second simulations, its failures, searches,
+side-state picks, grid and pool. Nothing here needs a build: the inverter is the source schematic
+cells/inv_1.spice written under its library name into tmp_path, and every run folder is under it.
 """
 import dataclasses
 import os
@@ -17,7 +11,7 @@ import threading
 import pytest
 
 from conftest import ROOT
-from targe.char import CharError, deck, grid, library, logic, ngspice, runner, search
+from targe.char import CharError, budget, deck, grid, library, logic, models, ngspice, runner, search
 
 CELL = "targe_t8__inv_1"
 VDD = 1.8
@@ -65,15 +59,16 @@ def t8():
     return library.load("t8")
 
 
-def bench(netlist, corner="tt", models=deck.MODELS):
+def bench(netlist, corner="tt", models=None):
     lib = t8()
     spec = logic.load_spec(lib.cell_toml(CELL))
     return deck.Bench(CELL, spec, library.netlist_ports(netlist, CELL), netlist, lib.corner(corner), models)
 
 
 # -- the inverter, characterised once, beside a hand calculation and a second deck ----------------
+# The second deck loads the kit's whole combined library, the characteriser its model deck.
 REFERENCE = """* a second simulation: inv_1 at one point, plain .tran and .meas (no .control)
-.lib {models} tt
+.lib {kit} tt
 .temp 25
 .include {netlist}
 Xdut A VGND VNB VPB VPWR Y {cell}
@@ -99,7 +94,7 @@ Cl Y 0 10f
 # R_on of each device by the textbook average over the output's first half swing:
 # R = (vdd / I(vds = vdd) + (vdd / 2) / I(vds = vdd / 2)) / 2, from operating points.
 RON = """* the inverter's drive currents for R_on
-.lib {models} tt
+.include {models}
 .temp 25
 .include {netlist}
 Xdut A 0 0 VPWR VPWR Y {cell}
@@ -135,11 +130,12 @@ def sims(tmp_path_factory):
         d = tmp / name
         d.mkdir()
         (d / ".spiceinit").write_text(deck.SPICEINIT)
-        (d / "deck.sp").write_text(text.format(models=deck.MODELS, netlist=net, cell=CELL))
+        (d / "deck.sp").write_text(text.format(kit=models.pdk_root() / models.KIT_LIB, netlist=net, cell=CELL,
+                                               models=models.deck("tt", tmp)))
         procs[name] = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, stdout=subprocess.PIPE,
                                        stderr=subprocess.STDOUT, text=True)
     lib, s = t8(), settings()
-    jobs = runner.plan(lib, [lib.corner("tt")], s, [CELL], netlists={CELL: net})
+    jobs = runner.plan(lib, [lib.corner("tt")], s, [CELL], netlists={CELL: net}, out=tmp)
     raw = runner.execute(jobs, tmp / "run")
     res = runner.assemble(lib, lib.corner("tt"), jobs, raw["t8"])
     logs = {k: p.communicate()[0] for k, p in procs.items()}
@@ -182,7 +178,7 @@ def test_energy_beside_c_vdd_squared(sims):
     rise, fall = at(arc, "rise_power", SLEWS[0], LOADS[-1]), at(arc, "fall_power", SLEWS[0], LOADS[-1])
     assert 0 < rise < 0.05 * cv2               # C vdd^2 / 2 left in (a factor of 2) would be 0.5 cv2
     assert abs(fall) < 0.05 * cv2              # a swapped edge would put cv2 here
-    raw = sims["raw"][("tt", CELL, "A_Y")]["points"]["rise"]
+    raw = sims["raw"][("tt", CELL, "A")]["A_Y"]["points"]["rise"]
     v = raw[SLEWS.index(SLEWS[0])][LOADS.index(LOADS[-1])]
     e_supply = -VDD * (v["q2_vpwr"] + v["q2_vpb"]) * 1e12
     assert e_supply == pytest.approx(cv2, rel=0.05)
@@ -209,7 +205,7 @@ def test_inverter_pin_capacitance_and_leakage_are_plausible(sims):
 def test_each_job_runs_in_its_own_folder_with_one_thread(sims):
     folders = sorted(p.parent.relative_to(sims["tmp"] / "run").as_posix()
                      for p in (sims["tmp"] / "run").rglob("deck.sp"))
-    assert folders == [f"t8/tt/{CELL}/A_Y/grid", f"t8/tt/{CELL}/static/run"]
+    assert folders == [f"t8/tt/{CELL}/A/grid", f"t8/tt/{CELL}/static/run"]
     for f in folders:
         d = sims["tmp"] / "run" / f
         assert "set num_threads=1" in (d / ".spiceinit").read_text()
@@ -232,7 +228,7 @@ def test_pin_capacitance_and_leakage_beside_the_hand_calculation(tmp_path):
 # -- failures -----------------------------------------------------------------------------------------
 def arc_job(b, s=None):
     spec = b.spec
-    return runner.Job(t8(), b.corner, CELL, "A_Y", b, s or settings(), spec.arcs()[0])
+    return runner.Job(t8(), b.corner, CELL, "A", b, s or settings(), spec.arcs())
 
 
 def test_a_failed_ngspice_run_fails_naming_cell_corner_arc(tmp_path):
@@ -240,7 +236,7 @@ def test_a_failed_ngspice_run_fails_naming_cell_corner_arc(tmp_path):
     with pytest.raises(CharError) as e:
         arc_job(bench(net, models=None)).run(tmp_path / "run")
     msg = str(e.value)
-    for w in (f"cell {CELL}", "corner tt", "arc A_Y", "point before the first point", "no_such_subcircuit"):
+    for w in (f"cell {CELL}", "corner tt", "arc A", "point before the first point", "no_such_subcircuit"):
         assert w in msg, msg
 
 
@@ -262,7 +258,7 @@ def test_an_unparsed_measurement_fails_naming_the_point(tmp_path):
     with pytest.raises(CharError) as e:
         arc_job(b).run(tmp_path / "run")
     msg = str(e.value)
-    for w in (f"cell {CELL}", "corner tt", "arc A_Y", f"load {LOADS[-1]:g} pF"):
+    for w in (f"cell {CELL}", "corner tt", "arc A", f"load {LOADS[-1]:g} pF"):
         assert w in msg, msg
 
 
@@ -298,12 +294,12 @@ def test_a_missing_ngspice_fails(tmp_path):
 def test_settling_check_at_its_limit(tmp_path, ya, yb, ok):
     b = bench(ideal_netlist(tmp_path / "net"), models=None)
     job = arc_job(b)
-    v = {"ya1": ya, "yb1": yb, "ya2": 0.0, "yb2": 1.8}
+    v = {"ya1_Y": ya, "yb1_Y": yb, "ya2_Y": 0.0, "yb2_Y": 1.8}
     if ok:
-        job._settled(v, ("fall", "rise"), 0.1, 0.01)
+        job._settled(v, [("Y", ("fall", "rise"))], 0.1, 0.01)
     else:
-        with pytest.raises(CharError, match="had not settled"):
-            job._settled(v, ("fall", "rise"), 0.1, 0.01)
+        with pytest.raises(CharError, match="output Y had not settled"):
+            job._settled(v, [("Y", ("fall", "rise"))], 0.1, 0.01)
 
 
 # -- the bisection -----------------------------------------------------------------------------------
@@ -352,6 +348,107 @@ def test_bisection_refuses_a_verdict_that_is_not_a_pass_or_a_fail():
         search.bisect(lambda x: 1, 0.0, 1.0, 4, cell=CELL, corner="tt", point="p")
 
 
+# -- a search inside one ngspice session -------------------------------------------------------------
+# An RC low-pass driven by a 1 V pulse: v(out) passes 0.5 V once the pulse's width between its ramps'
+# middles (pw + one ramp) exceeds R C ln 2, which the session's search must find within
+# window / 2**halvings.
+RC_R, RC_C, RC_RAMP = 1e3, 1e-12, 10e-12
+RC_EDGE = RC_R * RC_C * 0.6931 - RC_RAMP
+
+
+def rc_session(tmp_path, lo, hi, verdict, halvings=6, name="rc"):
+    b = bench(ideal_netlist(tmp_path / "net"), models=None)
+    sec = deck.search("pw", "pw", lo, hi, halvings, ["tran 1p 5n", "meas tran vmax max v(rcout)"], verdict)
+    circuit = (f"Vrc rcin 0 PWL(0 0 10p 0 {{10p+{RC_RAMP}}} 1 {{10p+{RC_RAMP}+pw}} 1 {{10p+2*{RC_RAMP}+pw}} 0)\n"
+               f"Rrc rcin rcout {RC_R}\nCrc rcout 0 {RC_C}\n.param pw=1n\n")
+    text = deck.deck(b, "rc search", [sec]).replace("\n.control\n", "\n" + circuit + ".control\n", 1)
+    r = ngspice.run(tmp_path / name, text, [sec], dict(cell=CELL, corner="tt", arc="pw"))
+    return r.points["pw"][0]
+
+
+@pytest.mark.parametrize("lo, hi, verdict", [(0.1e-9, 2e-9, "vmax gt 0.5"), (0.1e-9, 2e-9, "vmax lt 0.5")],
+                         ids=["passes-high", "passes-low"])
+def test_a_search_in_one_session_beside_the_hand_calculation_and_bisect(tmp_path, lo, hi, verdict):
+    v = rc_session(tmp_path, lo, hi, verdict)
+    found = search.from_session(v, lo, hi, 6, cell=CELL, corner="tt", point="p")
+    step = abs(hi - lo) / 2 ** 6
+    assert abs(found.passing - found.failing) == pytest.approx(step) and found.runs == 8
+    assert abs(found.passing - RC_EDGE) <= step + 5e-12
+    # a second calculation: bisect over the closed-form verdict takes the same steps
+    wants_high = verdict.endswith("gt 0.5")
+    ref = search.bisect(lambda x: (x > RC_EDGE) == wants_high, lo, hi, 6, cell=CELL, corner="tt", point="p")
+    assert found.passing == pytest.approx(ref.passing, abs=1e-15) and found.failing == pytest.approx(ref.failing, abs=1e-15)
+
+
+@pytest.mark.parametrize("lo, hi, word", [(0.1e-9, 0.5e-9, "fail"), (1e-9, 2e-9, "pass")])
+def test_a_search_in_one_session_that_does_not_bracket_fails(tmp_path, lo, hi, word):
+    v = rc_session(tmp_path, lo, hi, "vmax gt 0.5")
+    assert v["steps"] == 0
+    with pytest.raises(CharError, match=f"does not bracket the edge: both ends {word}"):
+        search.from_session(v, lo, hi, 6, cell=CELL, corner="ss", point="slew 1.5 ns")
+
+
+def test_a_search_window_that_is_empty_fails():
+    with pytest.raises(CharError, match="is empty"):
+        search.from_session(dict(lo_ok=0.0, hi_ok=1.0, passing=1e-9, failing=1e-9, steps=6), 2e-9, 0.1e-9, 6,
+                            cell=CELL, corner="tt", point="p")
+
+
+@pytest.mark.parametrize("edit, words", [
+    (dict(lo_ok=0.5), "not a pass or a fail"), (dict(steps=5), "halved 5 times, not 6"),
+    (dict(passing=3e-9), "not a halving"), (dict(failing=0.5e-9), "not a halving")])
+def test_a_garbled_search_line_fails(edit, words):
+    good = dict(lo_ok=0.0, hi_ok=1.0, passing=0.7e-9, failing=0.7e-9 - 1.9e-9 / 64, steps=6)
+    assert search.from_session(good, 0.1e-9, 2e-9, 6, cell=CELL, corner="tt", point="p").passing == 0.7e-9
+    with pytest.raises(CharError, match=words):
+        search.from_session(good | edit, 0.1e-9, 2e-9, 6, cell=CELL, corner="tt", point="p")
+
+
+# -- one transient for every output an input moves ----------------------------------------------------
+TWO = """name = "two_test"
+kind = "static"
+function = { Y = "!A", X = "A" }
+[ports]
+A = "input"
+VGND = "ground"
+VNB = "pwell"
+VPB = "nwell"
+VPWR = "power"
+X = "output"
+Y = "output"
+"""
+
+
+def test_one_transient_measures_both_outputs_and_shares_the_energy(tmp_path):
+    # Y is the ideal inverter, X its complement through a second ideal driver with twice the
+    # output resistance: X's delays are twice Y's less the shared input half-ramp
+    (tmp_path / "two.toml").write_text(TWO)
+    spec = logic.load_spec(tmp_path / "two.toml")
+    net = tmp_path / f"{CELL}.spice"
+    net.write_text(f"""* two outputs of ideal elements
+.subckt {CELL} A VGND VNB VPB VPWR X Y
+C1 A VGND {C_GND}
+By Yi VGND V = V(VPWR) * 0.5 * (1 - tanh(10 * (V(A) - 0.5 * V(VPWR))))
+Bx Xi VGND V = V(VPWR) * 0.5 * (1 + tanh(10 * (V(A) - 0.5 * V(VPWR))))
+Ry Yi Y 1k
+Rx Xi X 2k
+.ends
+""")
+    lib = t8()
+    b = deck.Bench(CELL, spec, ["A", "VGND", "VNB", "VPB", "VPWR", "X", "Y"], net, lib.corner("tt"), None)
+    s = settings()
+    job = runner.Job(lib, b.corner, CELL, "A", b, s, spec.arcs())
+    r = job.run(tmp_path / "run")
+    assert [x[0] for x in job.runs] == ["grid"] and job.runs[0][2] == len(SLEWS) * len(LOADS)
+    deckfile = (tmp_path / "run" / "A" / "grid" / "deck.sp").read_text()
+    assert deckfile.count("\n  tran ") == 1 and "cl_X = $&ld" in deckfile and "cl_Y = $&ld" in deckfile
+    y, x = r["A_Y"], r["A_X"]
+    assert y["moved"] == x["moved"] == {"rise": ["X", "Y"], "fall": ["X", "Y"]}
+    i, k = SLEWS.index(0.01), LOADS.index(0.1)
+    dy, dx = y["points"]["fall"][i][k]["d1_Y"], x["points"]["rise"][i][k]["d1_X"]
+    assert dy == pytest.approx(0.69 * 1e3 * 0.1e-12, rel=0.1) and dx == pytest.approx(2 * dy, rel=0.1)
+
+
 # -- the slowest side state --------------------------------------------------------------------------
 def test_pick_slowest_in_both_orders():
     assert logic.pick_slowest({"B": 2.0e-11, "C": 1.0e-11}) == "B"
@@ -383,18 +480,18 @@ Y = "output"
 
 
 def survey_job(tmp_path, delays):
-    """A job whose survey session returns delays[state][point] (ps) for both output edges."""
+    """A job from input A whose survey session returns delays[state][point] (ps) for both edges."""
     (tmp_path / "aoi.toml").write_text(AOI)
     spec = logic.load_spec(tmp_path / "aoi.toml")
-    arc = next(a for a in spec.arcs() if a.related == "A")
+    arcs = [a for a in spec.arcs() if a.related == "A"]
     lib = t8()
     b = deck.Bench(CELL, spec, list(spec.ports), tmp_path / "none.spice", lib.corner("tt"), None)
-    job = runner.Job(lib, b.corner, CELL, "A_Y", b, settings(), arc)
+    job = runner.Job(lib, b.corner, CELL, "A", b, settings(), arcs)
 
     def session(folder, name, sections, points_of):
-        return {f"s{i}": [{"d1": d * 1e-12, "d2": d * 1e-12} for d in delays[i]] for i in range(len(arc.states))}
+        return {f"s{i}": [{"d1_Y": d * 1e-12, "d2_Y": d * 1e-12} for d in delays[i]] for i in range(len(delays))}
     job._session = session
-    return job, arc
+    return job
 
 
 def test_arcs_and_side_states_of_a_three_input_cell(tmp_path):
@@ -410,24 +507,21 @@ def test_arcs_and_side_states_of_a_three_input_cell(tmp_path):
 def test_survey_keeps_the_slowest_state_whatever_its_place(tmp_path, order):
     # points: the middle, then the four corners; the slow state is slowest at all five
     base = [[50, 10, 20, 30, 40], [60, 11, 21, 31, 41], [70, 12, 22, 32, 42]]
-    delays = [base[i] for i in order]
-    job, arc = survey_job(tmp_path, delays)
-    chosen = job._survey(tmp_path, arc, ("fall", "rise"), {"fall": 1, "rise": 2})
+    job = survey_job(tmp_path, [base[i] for i in order])
     slow = order.index(2)
-    assert chosen == {"rise": slow, "fall": slow}
+    assert job._survey(tmp_path, job.states()) == {("A_Y", "rise"): slow, ("A_Y", "fall"): slow}
 
 
 @pytest.mark.parametrize("corner_delay, ok", [(42.0 * 1.025 - 0.01, True), (42.0 * 1.025 + 0.01, False)])
 def test_survey_fails_when_another_state_is_slower_at_a_corner(tmp_path, corner_delay, ok):
     # the state kept at the middle (70 ps) is 42 ps at the last corner; another state is just under,
     # then just past, the tolerance (bend_pct = 2.5 %) above it there
-    delays = [[50, 10, 20, 30, corner_delay], [70, 12, 22, 32, 42.0]]
-    job, arc = survey_job(tmp_path, delays + [[60, 11, 21, 31, 41]])
+    job = survey_job(tmp_path, [[50, 10, 20, 30, corner_delay], [70, 12, 22, 32, 42.0], [60, 11, 21, 31, 41]])
     if ok:
-        assert job._survey(tmp_path, arc, ("fall", "rise"), {"fall": 1, "rise": 2}) == {"rise": 1, "fall": 1}
+        assert job._survey(tmp_path, job.states()) == {("A_Y", "rise"): 1, ("A_Y", "fall"): 1}
     else:
         with pytest.raises(CharError) as e:
-            job._survey(tmp_path, arc, ("fall", "rise"), {"fall": 1, "rise": 2})
+            job._survey(tmp_path, job.states())
         msg = str(e.value)
         assert "side state !B&C is slower" in msg and "kept at the middle point, B&!C" in msg, msg
         assert f"slew {SLEWS[-1]:g} ns, load {LOADS[-1]:g} pF" in msg, msg
@@ -456,12 +550,40 @@ def test_a_bend_just_past_its_tolerance_gets_a_point(bump, added):
     assert bool(new_s) is added
 
 
+@pytest.mark.parametrize("first, second", [(3.0, 1.2), (1.2, 3.0)])
+def test_the_worst_bends_are_added_first_up_to_the_cap(first, second):
+    # two bent segments of a row; with room for one, the one bent further past its tolerance is added
+    s = dataclasses.replace(settings(), refine_most=1, bend_pct=0.0)
+    xs = [1.0, 2.0, 3.0, 4.0, 5.0]
+    tol = s.bend_ps / 1000.0
+
+    def bump(x, at, size):
+        return 4 * size * tol if x == at else 0.0
+    ys = [[10.0 + bump(x, 2.0, first) + bump(x, 4.0, second)] * 2 for x in xs]
+    new_s, _ = grid.additions(xs, [1.0, 2.0], {"t": ys}, s)
+    worst = 2.0 if first > second else 4.0
+    assert len(new_s) == 1 and abs(new_s[0] - worst) == 0.5
+    both, _ = grid.additions(xs, [1.0, 2.0], {"t": ys}, dataclasses.replace(s, refine_most=4))
+    assert len(both) >= 2
+
+
+def test_each_cell_kind_takes_its_grid():
+    s = grid.settings()
+    assert len(s.slews) == len(s.loads) == 7
+    for kind in ("cpl", "domino"):
+        k = s.for_kind(kind)
+        assert len(k.slews) == len(k.loads) == 5 and k.slews[0] == s.slews[0] and k.loads[-1] == s.loads[-1]
+    assert s.for_kind("static") is s and s.for_kind("physical") is s
+
+
 def test_grid_settings_refuse_a_garbled_char_section(tmp_path):
     text = (ROOT / "spec" / "spec.toml").read_text()
     for old, new in (("slews_ns = [0.01, 0.0231, 0.0531, ", "slews_ns = ["),
                      ("loads_pf = [0.0005, 0.00121", "loads_pf = [0.00121, 0.0005"),
                      ("bend_pct = 2.5", "bend_pct = -1"), ("refine_rounds = 2", "refine_rounds = 1.5"),
-                     ("runs_per_library_corner =", "runs_per_lib =")):
+                     ("refine_most = 4", "refine_most = 0"), ("step_min_ps = 0.5", "step_min_ps = 6"),
+                     ("step_per_ramp =", "step_ramp ="),
+                     ("[char.grid.cpl]\nslews_ns = [0.01, 0.0353, ", "[char.grid.cpl]\nslews_ns = [")):
         assert old in text, old
         p = tmp_path / "spec.toml"
         p.write_text(text.replace(old, new, 1))
@@ -482,24 +604,25 @@ def library_netlists(folder, lib):
 
 
 @pytest.mark.parametrize("key", ["t8", "t7"])
-def test_planned_runs_are_within_the_budget(tmp_path, key):
+def test_planned_points_of_the_library(tmp_path, key):
     s = grid.settings()
     lib = library.load(key)
-    jobs = runner.plan(lib, lib.corners, s, netlists=library_netlists(tmp_path, lib))
-    planned = runner.planned_runs(jobs)
+    jobs = runner.plan(lib, lib.corners, s, netlists=library_netlists(tmp_path, lib), out=tmp_path)
+    planned = runner.planned(jobs)
     assert sorted(planned) == sorted(c.name for c in lib.corners)
-    for corner, n in planned.items():
-        assert 0 < n <= s.runs_budget, (corner, n, s.runs_budget)
-    # inv_1: static, grid and refine_rounds; tap_1: static
-    assert planned["tt"] == 1 + (1 + 1 + s.refine_rounds)
+    # inv_1: static (two states, one pin) and A's grid after its refinement runs; tap_1: one state
+    full = (7 + 4 + 4) * (7 + 4 + 4)
+    assert planned["tt"] == (1 + (1 + s.refine_rounds) + 1, 3 + full + 1)
 
 
-def test_planned_runs_count_a_survey_where_an_arc_has_side_states(tmp_path):
-    job, arc = survey_job(tmp_path, [[1] * 5] * 3)
+def test_one_job_per_input_with_a_survey_where_it_has_side_states(tmp_path):
+    job = survey_job(tmp_path, [[1] * 5] * 3)
     assert job.planned_runs() == 1 + 1 + job.s.refine_rounds
-    single = runner.Job(job.lib, job.corner, CELL, "B_Y", job.bench, job.s,
-                        next(a for a in job.bench.spec.arcs() if a.related == "B"))
+    assert job.planned_points() == 3 * 5 + 2 * budget.grid_points(job.s)
+    single = runner.Job(job.lib, job.corner, CELL, "B", job.bench, job.s,
+                        [a for a in job.bench.spec.arcs() if a.related == "B"])
     assert single.planned_runs() == 1 + job.s.refine_rounds
+    assert single.planned_points() == budget.grid_points(job.s)
 
 
 def test_pool_has_as_many_workers_as_cores_allowed(monkeypatch):

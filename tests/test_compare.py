@@ -150,7 +150,7 @@ def test_reports_name_the_run(tt_run):
     corner = next(c for c in tomllib.loads((ROOT / "signoff/t8.limits.toml").read_text())["corner"]
                   if c["name"] == "tt")
     assert f"vdd {corner['vdd']:.2f} V, {corner['temp']} C" in md
-    assert f"sky130.lib.spice {corner['process']}`" in md
+    assert f"model deck build/models/{corner['process']}.spice" in md
     assert "20-80 % = 50 ps" in md and "Load: a fixed capacitor" in md and "The load's C vdd^2 is in" in md
     assert "## Not measured" in md and "Input capacitance" in md
     assert lines[1] == "corner,arc,cell,figure,value,unit"

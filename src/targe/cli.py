@@ -1,4 +1,4 @@
-"""targe draw | retarget | char | views | compare | block (the commands built so far)."""
+"""targe draw | retarget | site | char | views | models | compare."""
 import argparse
 import sys
 import time
@@ -29,6 +29,9 @@ def main(argv=None):
     vw = sub.add_parser("views", help="write a library's Verilog from its typical Liberty")
     vw.add_argument("libs", nargs="+", metavar="LIB")
     vw.add_argument("--out", default="build")
+    md = sub.add_parser("models", help="write the per-corner model deck from the kit's files")
+    md.add_argument("processes", nargs="+", metavar="PROCESS", help="tt, ss, ff")
+    md.add_argument("--out", default="build")
     cp = sub.add_parser("compare", help="TARGE's extracted cells against the kit's at one corner")
     cp.add_argument("corner")
     args = ap.parse_args(argv)
@@ -64,6 +67,10 @@ def main(argv=None):
         elif args.cmd == "char":
             from .char import command
             command.char(args.libs, args.corner, args.out)
+        elif args.cmd == "models":
+            from .char import models
+            for p in args.processes:
+                print(models.deck(p, args.out))
         elif args.cmd == "views":
             from .char import command
             command.views(args.libs, args.out)

@@ -37,6 +37,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ROOT
+from .char import models
 from .errors import TargeError, print_error, read_toml
 
 
@@ -358,9 +359,13 @@ def write_deck(corner, plans, load):
     ramp = SLEW_PS / 0.6                           # 0-100 % of a straight ramp
     t_rise, t_fall = EDGE_PS, EDGE_PS + WINDOW_PS  # the input's two edges
     t_end = EDGE_PS + 2 * WINDOW_PS
-    pdk = pdk_root()
+    pdk_root()
+    try:
+        deck = models.deck(corner["process"], ROOT / "build")
+    except TargeError as exc:
+        raise CompareError(str(exc)) from None
     lines = [f"* targe compare {corner['name']}: written by targe.compare; one session for the corner",
-             f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {corner['process']}"]
+             f".include {deck}"]
     seen = set()
     for _, cells, _ in plans:
         for c in cells:
@@ -589,9 +594,10 @@ def describe(res):
     return [
         f"Commit {res.commit}. Command `{res.command}`: one ngspice session ({res.version}, `ngspice -b`, "
         f"`set num_threads=1`) in {_rel(res.run)}, holding every cell below.",
-        f"Corner {c['name']} from signoff/t8.limits.toml: `.lib $PDK_ROOT/sky130A/libs.tech/combined/"
-        f"sky130.lib.spice {c['process']}`, vdd {vdd:.2f} V, {c['temp']} C; .spiceinit is the kit's "
-        "combined/spinit (ngbehavior=hsa, ng_nomodcheck) with num_threads=1.",
+        f"Corner {c['name']} from signoff/t8.limits.toml: the model deck build/models/{c['process']}.spice "
+        f"(`targe models {c['process']}`: the kit's continuous FETs and special_nfet_01v8 at the corner), "
+        f"vdd {vdd:.2f} V, {c['temp']} C; .spiceinit is the kit's combined/spinit (ngbehavior=hsa, "
+        "ng_nomodcheck) with num_threads=1.",
         f"Netlists: {_rel(res.extracted)}/CELL.spice as `signoff extract` writes them (Magic, flat, "
         "parasitic C, no wire resistance); the kit's cell is extracted by the same command.",
         f"Stimulus: one ideal straight ramp per arc, 0 to vdd in {SLEW_PS / 0.6:.3f} ps (20-80 % = "

@@ -1,13 +1,13 @@
-"""The characteriser's ngspice decks. Each deck is one session: the kit's combined models at the
-corner's section, the extracted netlist that `signoff extract` writes, the cell with a source on
-every supply and input and a capacitor on every output, and a .control loop over the grid points.
+"""The characteriser's ngspice decks. Each deck is one session: the corner's model deck
+(build/models/PROCESS.spice), the extracted netlist that `signoff extract` writes, the cell with a
+source on every supply and input and a capacitor on every output, and a .control loop over the
+grid points.
 
 Input waveform: a straight ramp whose 20-80 % time is the index slew, so it runs from rail to rail
-in slew / 0.6; the input starts low, rises at T0 and falls after the output has settled. Delays are
-taken from 50 % of the input to 50 % of the output, slews from 20 % to 80 % of the output (the
-thresholds the Liberty header states). Each printed line is "POINT k name=value ...".
+in slew / 0.6; the input starts low, rises at T0 and falls after the outputs have settled. Delays
+are taken from 50 % of the input to 50 % of each output, slews from 20 % to 80 % of the output (the
+thresholds the Liberty header states). Each printed line is "POINT tag k name=value ...".
 """
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,7 +20,7 @@ SLEW_HIGH_PCT = 80.0
 RAMP = (SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100.0   # share of the rail-to-rail ramp that the slew spans
 
 T0_NS = 0.05           # the first edge starts here, after the operating point at t = 0
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+KIT = "kit"            # Bench.models: the corner's model deck under build/models
 
 # What the kit's libs.tech/combined/spinit asks of ngspice (studies/inv_1_sizing/.spiceinit), and one
 # thread per run.
@@ -34,7 +34,7 @@ class Bench:
     ports: list            # the netlist's port order
     netlist: Path
     corner: object         # library.Corner
-    models: object = MODELS    # None: no device models (a test's netlist of ideal elements)
+    models: object = None      # a file to include, (library, section) for a .lib, or None (ideal elements)
 
     def level(self, kind):
         v = SUPPLY_KINDS[kind]
@@ -48,7 +48,12 @@ def _num(x):
 def _circuit(b, title):
     c = b.corner
     lines = [f"* {title}"]
-    lines.append(f".lib {b.models} {c.process}" if b.models else "* no device models: ideal elements only")
+    if isinstance(b.models, tuple):
+        lines.append(f".lib {b.models[0]} {b.models[1]}")
+    elif b.models:
+        lines.append(f".include {b.models}")
+    else:
+        lines.append("* no device models: ideal elements only")
     lines += [".option seed=1", f".temp {c.temp:g}", f".param vdd={c.vdd:g}",
               f".param slew=1e-10 ramp={{slew/{RAMP:g}}} t0={T0_NS}n tw=1e-9",
               f".include {b.netlist}"]
@@ -76,7 +81,7 @@ def window(s, slew_ns, load_pf):
     """Seconds: (ramp, settle window after each ramp, max time step)."""
     ramp = slew_ns * 1e-9 / RAMP
     tw = (s.settle_ns + s.settle_ns_per_pf * load_pf) * 1e-9
-    tmax = min(max(ramp / 50.0, 0.5e-12), 5e-12)
+    tmax = min(max(ramp / s.step_per_ramp, s.step_min_ps * 1e-12), s.step_max_ps * 1e-12)
     return ramp, tw, tmax
 
 
@@ -87,20 +92,29 @@ def _vectors(name, values):
     return f"compose {name} values " + " ".join(_num(v) for v in values)
 
 
-def _edge_meas(k, inp, out, out_dir, supplies, start, end):
-    """Measurements of one input edge (k = 1 rising input, 2 falling) in the window start..end."""
+def keys(k, output):
+    """The names of one output's figures on input edge k (1 rising, 2 falling)."""
+    return {x: f"{x}{k}_{output}" for x in ("d", "s", "ya", "yb")}
+
+
+def _edge_meas(k, inp, outputs, supplies, start, end):
+    """Measurements of one input edge (k = 1 rising input, 2 falling) in the window start..end, for
+    each (output, its direction on this edge)."""
     in_dir = "rise" if k == 1 else "fall"
-    lo, hi = ("v20", "v80") if out_dir == "rise" else ("v80", "v20")
-    m = [f"meas tran d{k} trig v({inp}) val=$&vh td=$&{start} {in_dir}=1 "
-         f"targ v({out}) val=$&vh td=$&{start} {out_dir}=1",
-         f"meas tran s{k} trig v({out}) val=$&{lo} td=$&{start} {out_dir}=1 "
-         f"targ v({out}) val=$&{hi} td=$&{start} {out_dir}=1",
-         f"meas tran ya{k} find v({out}) at=$&{start}",
-         f"meas tran yb{k} find v({out}) at=$&{end}",
-         f"meas tran qin{k} integ i(Vin_{inp}) from=$&{start} to=$&{end}"]
+    m, names = [], []
+    for out, out_dir in outputs:
+        n = keys(k, out)
+        lo, hi = ("v20", "v80") if out_dir == "rise" else ("v80", "v20")
+        m += [f"meas tran {n['d']} trig v({inp}) val=$&vh td=$&{start} {in_dir}=1 "
+              f"targ v({out}) val=$&vh td=$&{start} {out_dir}=1",
+              f"meas tran {n['s']} trig v({out}) val=$&{lo} td=$&{start} {out_dir}=1 "
+              f"targ v({out}) val=$&{hi} td=$&{start} {out_dir}=1",
+              f"meas tran {n['ya']} find v({out}) at=$&{start}",
+              f"meas tran {n['yb']} find v({out}) at=$&{end}"]
+        names += list(n.values())
+    m.append(f"meas tran qin{k} integ i(Vin_{inp}) from=$&{start} to=$&{end}")
     m += [f"meas tran q{k}_{p.lower()} integ i(Vsup_{p}) from=$&{start} to=$&{end}" for p in supplies]
-    keys = [f"d{k}", f"s{k}", f"ya{k}", f"yb{k}", f"qin{k}"] + [f"q{k}_{p.lower()}" for p in supplies]
-    return m, keys
+    return m, names + [f"qin{k}"] + [f"q{k}_{p.lower()}" for p in supplies]
 
 
 def _control_head(b):
@@ -137,20 +151,21 @@ class Section:
     count: int
 
 
-def transient(b, tag, related, output, out_dirs, state, points, s):
+def transient(b, tag, related, outputs, state, points, s):
     """For each (slew ns, load pF) of points, one transient with the related input rising then
-    falling, the output loaded, the other inputs held at state.
-    out_dirs = (the output's direction on the rising input, on the falling input)."""
+    falling, every output loaded alike, the other inputs held at state. outputs: [(output, (its
+    direction on the rising input, on the falling input))], each measured in the one transient."""
     sup = energy_supplies(b)
     ramps, tws, tmaxs = zip(*(window(s, sl, ld) for sl, ld in points))
     head = [_vectors(f"{tag}_slew", [sl * 1e-9 for sl, _ in points]),
             _vectors(f"{tag}_load", [ld * 1e-12 for _, ld in points]),
             _vectors(f"{tag}_tw", tws), _vectors(f"{tag}_tmax", tmaxs)]
-    m1, k1 = _edge_meas(1, related, output, out_dirs[0], sup, "w1a", "w1b")
-    m2, k2 = _edge_meas(2, related, output, out_dirs[1], sup, "w2a", "w2b")
-    keys = k1 + k2
+    m1, k1 = _edge_meas(1, related, [(y, d[0]) for y, d in outputs], sup, "w1a", "w1b")
+    m2, k2 = _edge_meas(2, related, [(y, d[1]) for y, d in outputs], sup, "w2a", "w2b")
+    names = k1 + k2
     body = _levels(b, state, related)
-    body += [f"* {tag}: {related} -> {output}", "let k = 0", f"while k < {len(points)}",
+    body += [f"* {tag}: {related} -> {' '.join(y for y, _ in outputs)}", "let k = 0",
+             f"while k < {len(points)}",
              "  setplot const",
              f"  let sl = {tag}_slew[k]", f"  let ld = {tag}_load[k]", f"  let w = {tag}_tw[k]",
              f"  let mx = {tag}_tmax[k]", f"  let rp = sl / {_num(RAMP)}",
@@ -158,13 +173,39 @@ def transient(b, tag, related, output, out_dirs, state, points, s):
              "  let w2a = w1b", "  let w2b = w2a + rp + w", "  let tstop = w2b + 1e-12",
              "  let tstep = mx / 4",
              f"  echo AT {tag} $&k",
-             "  alterparam slew = $&sl", f"  alterparam cl_{output} = $&ld", "  alterparam tw = $&w",
-             "  reset",
-             "  tran $&tstep $&tstop 0 $&mx"]
+             "  alterparam slew = $&sl", "  alterparam tw = $&w"]
+    body += [f"  alterparam cl_{y} = $&ld" for y in b.spec.outputs]
+    body += ["  reset", "  tran $&tstep $&tstop 0 $&mx"]
     body += ["  " + x for x in m1 + m2]
-    body += [f"  echo POINT {tag} $&k " + " ".join(f"{key}=$&{key}" for key in keys),
+    body += [f"  echo POINT {tag} $&k " + " ".join(f"{key}=$&{key}" for key in names),
              "  destroy all", "  let k = k + 1", "end"]
-    return Section(tag, head, body, keys, len(points))
+    return Section(tag, head, body, names, len(points))
+
+
+def search(tag, param, lo, hi, halvings, analysis, verdict):
+    """A bisection inside the session: param is set to each end of the window lo..hi, then halved
+    `halvings` times. analysis: the control lines that simulate and measure at the param's value;
+    verdict: a control expression over their results, true where the cell works (ngspice's gt and lt,
+    since > in a control line redirects its output). Prints one POINT line: both ends' verdicts, the
+    last value that passed and its failing neighbour; search.from_session checks the bracket."""
+    def step(pad):
+        # the verdict crosses `destroy all` as a shell variable: vectors die with their plot
+        return [pad + x for x in ["reset", *analysis, f"let ok = {verdict}", 'set okflag = "$&ok"',
+                                  "destroy all", "setplot const"]]
+    body = [f"* {tag}: {param} searched in {_num(lo)} .. {_num(hi)}", f"echo AT {tag} 0", "setplot const",
+            f"alterparam {param} = {_num(lo)}", *step(""), "let ok_lo = $okflag",
+            f"alterparam {param} = {_num(hi)}", *step(""), "let ok_hi = $okflag",
+            f"let good = {_num(lo)}", f"let bad = {_num(hi)}",
+            "if ok_hi", f"  let good = {_num(hi)}", f"  let bad = {_num(lo)}", "end",
+            "let n = 0",
+            f"while n < {halvings} and ok_lo ne ok_hi",
+            "  let mid = 0.5 * (good + bad)",
+            f"  alterparam {param} = $&mid", *step("  "), "  let ok = $okflag",
+            "  if ok", "    let good = mid", "  else", "    let bad = mid", "  end",
+            "  let n = n + 1",
+            "end",
+            f"echo POINT {tag} 0 lo_ok=$&ok_lo hi_ok=$&ok_hi passing=$&good failing=$&bad steps=$&n"]
+    return Section(tag, [], body, ["lo_ok", "hi_ok", "passing", "failing", "steps"], 1)
 
 
 def leakage(b, tag, states):

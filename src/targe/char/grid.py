@@ -9,7 +9,7 @@ simulated in the next run. This is done refine_rounds times at most: a count, ne
 """
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import ROOT
@@ -25,11 +25,22 @@ class Settings:
     bend_pct: float
     bend_ps: float
     refine_rounds: int
+    refine_most: int       # index values added per axis and round, at most
     search_halvings: int
     settle_ns: float
     settle_ns_per_pf: float
     settle_pct: float
-    runs_budget: int
+    step_per_ramp: float   # the transient's largest step: ramp / step_per_ramp, within the two bounds
+    step_min_ps: float
+    step_max_ps: float
+    grids: tuple = ()      # (cell kind, slews, loads) for kinds with a grid of their own
+
+    def for_kind(self, kind):
+        """The settings with the index grid of a cell kind (the static grid where none is named)."""
+        for k, slews, loads in self.grids:
+            if k == kind:
+                return replace(self, slews=slews, loads=loads)
+        return self
 
     @property
     def middle(self):
@@ -70,13 +81,27 @@ def settings(path=SPEC):
             raise CharError(f"[char] {key} is missing or not a number of at least {least}", path=path)
         return kind(v)
 
-    return Settings(
+    grids = []
+    table = data.get("grid", {})
+    if not isinstance(table, dict):
+        raise CharError("[char.grid] must be a table of cell kinds", path=path)
+    for kind, g in table.items():
+        if not isinstance(g, dict):
+            raise CharError(f"[char.grid] {kind} must be a table with slews_ns and loads_pf", path=path)
+        grids.append((kind, _increasing(g.get("slews_ns"), f"grid {kind} slews_ns", path, 5),
+                      _increasing(g.get("loads_pf"), f"grid {kind} loads_pf", path, 5)))
+    s = Settings(
         slews=_increasing(data.get("slews_ns"), "slews_ns", path, 5),
         loads=_increasing(data.get("loads_pf"), "loads_pf", path, 5),
         bend_pct=num("bend_pct"), bend_ps=num("bend_ps"),
-        refine_rounds=num("refine_rounds", int), search_halvings=num("search_halvings", int, 1),
+        refine_rounds=num("refine_rounds", int), refine_most=num("refine_most", int, 1),
+        search_halvings=num("search_halvings", int, 1),
         settle_ns=num("settle_ns"), settle_ns_per_pf=num("settle_ns_per_pf"),
-        settle_pct=num("settle_pct"), runs_budget=num("runs_per_library_corner", int, 1))
+        settle_pct=num("settle_pct"), step_per_ramp=num("step_per_ramp", float, 1.0),
+        step_min_ps=num("step_min_ps"), step_max_ps=num("step_max_ps"), grids=tuple(grids))
+    if not 0 < s.step_min_ps <= s.step_max_ps:
+        raise CharError("[char] step_min_ps must be above 0 and at most step_max_ps", path=path)
+    return s
 
 
 def _round(x, lo, hi):
@@ -109,29 +134,38 @@ def midpoint_error(xs, ys, k):
 
 
 def bends(xs, ys, ps_tol, pct_tol):
-    """Indices k of the segments whose middle is off the chord by more than the tolerance.
-    ys in ns; the tolerance is the larger of pct_tol % of the value and ps_tol picoseconds."""
-    out = []
+    """{k: error over tolerance} of the segments whose middle is off the chord by more than the
+    tolerance. ys in ns; the tolerance is the larger of pct_tol % of the value and ps_tol picoseconds."""
+    out = {}
     for k in range(len(xs) - 1):
         err, lin = midpoint_error(xs, ys, k)
-        if err > max(pct_tol / 100.0 * abs(lin), ps_tol / 1000.0):
-            out.append(k)
+        tol = max(pct_tol / 100.0 * abs(lin), ps_tol / 1000.0)
+        if err > tol:
+            out[k] = err / tol
     return out
 
 
+def _worst(found, most):
+    """The `most` segments bent furthest past their tolerance; on equal excess, the lower index."""
+    return sorted(sorted(found, key=lambda k: (-found[k], k))[:most])
+
+
 def additions(slews, loads, tables, s):
-    """The new slews and loads where any of tables ({name: [[ns]] by slew, load}) bends."""
-    add_s, add_c = set(), set()
+    """The new slews and loads where any of tables ({name: [[ns]] by slew, load}) bends, at most
+    refine_most per axis: the segments bent furthest past their tolerance first."""
+    add_s, add_c = {}, {}
     for name, t in tables.items():
         if len(t) != len(slews) or any(len(row) != len(loads) for row in t):
             raise CharError(f"table {name} is {len(t)} x {len(t[0]) if t else 0}, "
                             f"not {len(slews)} x {len(loads)}")
         for j in range(len(loads)):
-            for k in bends(slews, [t[i][j] for i in range(len(slews))], s.bend_ps, s.bend_pct):
-                add_s.add(k)
+            for k, x in bends(slews, [t[i][j] for i in range(len(slews))], s.bend_ps, s.bend_pct).items():
+                add_s[k] = max(x, add_s.get(k, 0.0))
         for i in range(len(slews)):
-            for k in bends(loads, t[i], s.bend_ps, s.bend_pct):
-                add_c.add(k)
-    new_s = sorted(_round(0.5 * (slews[k] + slews[k + 1]), slews[k], slews[k + 1]) for k in add_s)
-    new_c = sorted(_round(0.5 * (loads[k] + loads[k + 1]), loads[k], loads[k + 1]) for k in add_c)
+            for k, x in bends(loads, t[i], s.bend_ps, s.bend_pct).items():
+                add_c[k] = max(x, add_c.get(k, 0.0))
+    new_s = sorted(_round(0.5 * (slews[k] + slews[k + 1]), slews[k], slews[k + 1])
+                   for k in _worst(add_s, s.refine_most))
+    new_c = sorted(_round(0.5 * (loads[k] + loads[k + 1]), loads[k], loads[k + 1])
+                   for k in _worst(add_c, s.refine_most))
     return new_s, new_c

@@ -1,22 +1,23 @@
 """The characteriser's jobs and their pool.
 
-A job is (cell, corner, arc): one ngspice process at a time, one thread each, in its own folder
-build/char/LIB/CORNER/CELL/ARC/RUN. The jobs of every cell and corner asked for share one pool of
+A job is (cell, corner, input): one ngspice process at a time, one thread each, in its own folder
+build/char/LIB/CORNER/CELL/JOB/RUN. The jobs of every cell and corner asked for share one pool of
 as many workers as this process may use cores (sched_getaffinity, so that a taskset limit holds).
 
     static   every input state's operating point (leakage) and each input's charge over one
              rising and one falling edge at the middle grid point (pin capacitance)
-    A_Y      the arc from input A to output Y:
+    A        every arc from input A, one transient per point measuring each output that it moves:
              survey  (only with more than one side state) every side state at the middle point and
                      the grid's four corners; the slowest at the middle is kept for each output
-                     edge, and must still be the slowest at each corner
-             grid    the kept side state(s) over the whole grid
+                     and edge, and must still be the slowest at each corner
+             grid    the kept side states over the cell kind's grid
              refineN the rows and columns added where a delay or slew table bends (grid.py), at
-                     most refine_rounds runs
+                     most refine_rounds runs of at most refine_most values per axis
 
 Energies are worked out when every job is done (they need the static job's leakage): from the
-supplies over each edge's window, less the load's C x vdd x (its swing in the window) where the
-supply charges it, less the leakage of the states before and after the output's 50 % crossing.
+supplies over each edge's window, less each rising output's load C x vdd x its swing, less the
+leakage of the states before and after the 50 % crossing, shared equally among the outputs that
+switch in that transient.
 """
 import json
 import os
@@ -25,7 +26,8 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import CharError, deck, grid, library, logic, ngspice
+from . import CharError, budget, deck, grid, library, logic, ngspice
+from . import models as model_deck
 from .logic import pick_slowest
 
 
@@ -56,20 +58,40 @@ class Job:
     lib: object
     corner: object
     cell: str
-    arc: str                       # "static" or the arc's name (A_Y)
+    arc: str                       # "static" or the related input's name
     bench: deck.Bench
     s: grid.Settings
-    arc_obj: object = None
+    arcs: list = field(default_factory=list)    # the arcs from this input
     runs: list = field(default_factory=list)
 
     @property
     def ident(self):
         return dict(cell=self.cell, corner=self.corner.name, arc=self.arc)
 
+    def states(self):
+        """Every side state under which this input moves an output, in a fixed order."""
+        out = []
+        for a in self.arcs:
+            for st in a.states:
+                if st not in out:
+                    out.append(st)
+        return out
+
+    def moved(self, state):
+        """(output, its directions) of each output that this input moves in the side state."""
+        return [(a.output, out_dirs(a)) for a in self.arcs if state in a.states]
+
     def planned_runs(self):
-        if self.arc_obj is None:
+        if not self.arcs:
             return 1
-        return (1 if len(self.arc_obj.states) > 1 else 0) + 1 + self.s.refine_rounds
+        return (1 if len(self.states()) > 1 else 0) + 1 + self.s.refine_rounds
+
+    def planned_points(self):
+        """The most transients and operating points the job can simulate: a count, never a time."""
+        spec = self.bench.spec
+        if not self.arcs:
+            return len(spec.states()) + len(spec.inputs)
+        return budget.group_points(self.s, len(self.states()), 2 * len(self.arcs))
 
     def _session(self, folder, name, sections, points_of):
         def describe(tag, k):
@@ -86,9 +108,9 @@ class Job:
 
     def run(self, folder):
         folder = Path(folder) / self.arc
-        if self.arc_obj is None:
+        if not self.arcs:
             return self._static(folder)
-        return self._arc(folder)
+        return self._input(folder)
 
     # -- leakage and pin capacitance --------------------------------------------------------------
     def _static(self, folder):
@@ -103,7 +125,7 @@ class Job:
             if a is None:
                 raise CharError(f"input {p} moves no output: its capacitance has no bench yet", **self.ident)
             pin_arcs[p] = a
-            sections.append(deck.transient(b, f"pin{p}", p, a.output, out_dirs(a), a.states[0], [mid], self.s))
+            sections.append(deck.transient(b, f"pin{p}", p, [(a.output, out_dirs(a))], a.states[0], [mid], self.s))
         pts = self._session(folder, "run", sections, {f"pin{p}": [mid] for p in pin_arcs})
         vdd = self.corner.vdd
         leak = []
@@ -125,15 +147,14 @@ class Job:
                        "slew_ns": mid[0], "load_pf": mid[1], "side_state": a.states[0], "output": a.output}
         return {"leakage": leak, "pins": pins}
 
-    # -- an arc -----------------------------------------------------------------------------------
-    def _arc(self, folder):
-        a, s = self.arc_obj, self.s
-        dirs = out_dirs(a)
-        edge_of = {dirs[0]: 1, dirs[1]: 2}   # output direction -> input edge (1 rising, 2 falling)
-        if len(a.states) > 1:
-            chosen = self._survey(folder, a, dirs, edge_of)
+    # -- the arcs from one input ------------------------------------------------------------------
+    def _input(self, folder):
+        s = self.s
+        states = self.states()
+        if len(states) > 1:
+            chosen = self._survey(folder, states)
         else:
-            chosen = {"rise": 0, "fall": 0}
+            chosen = {(a.name, d): 0 for a in self.arcs for d in ("rise", "fall")}
         used = sorted(set(chosen.values()))
         slews, loads = list(s.slews), list(s.loads)
         done = {i: {} for i in used}          # state index -> {(slew, load): values}
@@ -141,7 +162,7 @@ class Job:
         name = "grid"
         for rnd in range(s.refine_rounds + 1):
             if todo:
-                secs = [deck.transient(self.bench, f"g{i}", a.related, a.output, dirs, a.states[i], todo, s)
+                secs = [deck.transient(self.bench, f"g{i}", self.arc, self.moved(states[i]), states[i], todo, s)
                         for i in used]
                 pts = self._session(folder, name, secs, {f"g{i}": todo for i in used})
                 for i in used:
@@ -150,10 +171,13 @@ class Job:
             if rnd == s.refine_rounds:
                 break
             tables = {}
-            for d in ("rise", "fall"):
-                i, e = chosen[d], edge_of[d]
-                tables[f"cell_{d}"] = [[done[i][(sl, ld)][f"d{e}"] * 1e9 for ld in loads] for sl in slews]
-                tables[f"{d}_transition"] = [[done[i][(sl, ld)][f"s{e}"] * 1e9 for ld in loads] for sl in slews]
+            for a in self.arcs:
+                edge_of = _edges(a)
+                for d in ("rise", "fall"):
+                    i, k = chosen[(a.name, d)], deck.keys(edge_of[d], a.output)
+                    tables[f"{a.name} cell_{d}"] = [[done[i][(sl, ld)][k["d"]] * 1e9 for ld in loads] for sl in slews]
+                    tables[f"{a.name} {d}_transition"] = [[done[i][(sl, ld)][k["s"]] * 1e9 for ld in loads]
+                                                          for sl in slews]
             new_s, new_c = grid.additions(slews, loads, tables, s)
             if not new_s and not new_c:
                 break
@@ -162,53 +186,71 @@ class Job:
             name = f"refine{rnd + 1}"
         for i in used:
             for (sl, ld), v in done[i].items():
-                self._settled(v, dirs, sl, ld)
-        return {"arc": a.name, "related": a.related, "output": a.output, "sense": a.sense,
+                self._settled(v, self.moved(states[i]), sl, ld)
+        out = {}
+        for a in self.arcs:
+            edge_of = _edges(a)
+            pick = {d: chosen[(a.name, d)] for d in ("rise", "fall")}
+            out[a.name] = {
+                "arc": a.name, "related": a.related, "output": a.output, "sense": a.sense,
                 "index_1": slews, "index_2": loads,
-                "state": {d: a.states[chosen[d]] for d in ("rise", "fall")},
-                "edge": {d: edge_of[d] for d in ("rise", "fall")},
-                "points": {d: [[done[chosen[d]][(sl, ld)] for ld in loads] for sl in slews] for d in ("rise", "fall")}}
+                "state": {d: states[pick[d]] for d in pick},
+                "edge": dict(edge_of),
+                "moved": {d: [y for y, _ in self.moved(states[pick[d]])] for d in pick},
+                "points": {d: [[done[pick[d]][(sl, ld)] for ld in loads] for sl in slews] for d in pick}}
+        return out
 
-    def _settled(self, v, dirs, sl, ld):
+    def _settled(self, v, moved, sl, ld):
         vdd, tol = self.corner.vdd, self.s.settle_pct / 100.0 * self.corner.vdd
-        for e, d in ((1, dirs[0]), (2, dirs[1])):
-            start, end = (0.0, vdd) if d == "rise" else (vdd, 0.0)
-            if abs(v[f"ya{e}"] - start) > tol or abs(v[f"yb{e}"] - end) > tol:
-                raise CharError(f"the output had not settled within {self.s.settle_pct:g} % of its rail "
-                                f"(from {v[f'ya{e}']:.4g} V to {v[f'yb{e}']:.4g} V on the {d} edge): "
-                                f"the settling window (spec.toml [char] settle_ns) is too short",
-                                point=f"slew {sl:g} ns, load {ld:g} pF", **self.ident)
+        for y, dirs in moved:
+            for e, d in ((1, dirs[0]), (2, dirs[1])):
+                k = deck.keys(e, y)
+                start, end = (0.0, vdd) if d == "rise" else (vdd, 0.0)
+                if abs(v[k["ya"]] - start) > tol or abs(v[k["yb"]] - end) > tol:
+                    raise CharError(f"output {y} had not settled within {self.s.settle_pct:g} % of its rail "
+                                    f"(from {v[k['ya']]:.4g} V to {v[k['yb']]:.4g} V on the {d} edge): "
+                                    f"the settling window (spec.toml [char] settle_ns) is too short",
+                                    point=f"slew {sl:g} ns, load {ld:g} pF", **self.ident)
 
-    def _survey(self, folder, a, dirs, edge_of):
+    def _survey(self, folder, states):
+        """{(arc name, output direction): index of the side state kept}."""
         s = self.s
         pts_list = [s.middle] + s.corners
-        secs = [deck.transient(self.bench, f"s{i}", a.related, a.output, dirs, st, pts_list, s)
-                for i, st in enumerate(a.states)]
-        pts = self._session(folder, "survey", secs, {f"s{i}": pts_list for i in range(len(a.states))})
+        secs = [deck.transient(self.bench, f"s{i}", self.arc, self.moved(st), st, pts_list, s)
+                for i, st in enumerate(states)]
+        pts = self._session(folder, "survey", secs, {f"s{i}": pts_list for i in range(len(states))})
         chosen = {}
-        for d in ("rise", "fall"):
-            e = edge_of[d]
-            delays = {i: pts[f"s{i}"][0][f"d{e}"] for i in range(len(a.states))}
-            best = pick_slowest(delays)
-            for k, (sl, ld) in enumerate(pts_list[1:], 1):
-                mine = pts[f"s{best}"][k][f"d{e}"]
-                for i in range(len(a.states)):
-                    other = pts[f"s{i}"][k][f"d{e}"]
-                    if other - mine > max(s.bend_pct / 100 * mine, s.bend_ps * 1e-12):
-                        raise CharError(
-                            f"side state {_state_name(a.states[i])} is slower ({other * 1e12:.2f} ps) than "
-                            f"the state kept at the middle point, {_state_name(a.states[best])} "
-                            f"({mine * 1e12:.2f} ps), for the output's {d}", point=f"slew {sl:g} ns, load {ld:g} pF",
-                            **self.ident)
-            chosen[d] = best
+        for a in self.arcs:
+            mine = [i for i, st in enumerate(states) if st in a.states]
+            for d, e in _edges(a).items():
+                key = deck.keys(e, a.output)["d"]
+                best = pick_slowest({i: pts[f"s{i}"][0][key] for i in mine})
+                for k, (sl, ld) in enumerate(pts_list[1:], 1):
+                    kept = pts[f"s{best}"][k][key]
+                    for i in mine:
+                        other = pts[f"s{i}"][k][key]
+                        if other - kept > max(s.bend_pct / 100 * kept, s.bend_ps * 1e-12):
+                            raise CharError(
+                                f"side state {_state_name(states[i])} is slower ({other * 1e12:.2f} ps) than "
+                                f"the state kept at the middle point, {_state_name(states[best])} "
+                                f"({kept * 1e12:.2f} ps), for {a.output}'s {d}",
+                                point=f"slew {sl:g} ns, load {ld:g} pF", **self.ident)
+                chosen[(a.name, d)] = best
         return chosen
 
 
-def plan(lib, corners, s, cells=None, netlists=None, models=deck.MODELS):
+def _edges(arc):
+    """{output direction: input edge (1 rising, 2 falling)}."""
+    dirs = out_dirs(arc)
+    return {dirs[0]: 1, dirs[1]: 2}
+
+
+def plan(lib, corners, s, cells=None, netlists=None, models=deck.KIT, out="build"):
     """Every job of the given corners and cells. netlists: {cell: path} in place of the extracted
-    ones (tests)."""
+    ones (tests); models: deck.KIT for the corner's model deck under out, else as deck.Bench takes it."""
     jobs = []
     for corner in corners:
+        deck_of = model_deck.deck(corner.process, out) if models == deck.KIT else models
         for cell in cells or lib.cells:
             spec = logic.load_spec(lib.cell_toml(cell))
             net = Path((netlists or {}).get(cell, lib.netlist(cell)))
@@ -216,18 +258,23 @@ def plan(lib, corners, s, cells=None, netlists=None, models=deck.MODELS):
             if sorted(ports) != sorted(spec.ports):
                 raise CharError(f"the netlist's ports {ports} are not the cell's {sorted(spec.ports)}",
                                 cell=cell, path=net)
-            b = deck.Bench(cell, spec, ports, net, corner, models)
-            jobs.append(Job(lib, corner, cell, "static", b, s))
-            for a in spec.arcs():
-                jobs.append(Job(lib, corner, cell, a.name, b, s, a))
+            b = deck.Bench(cell, spec, ports, net, corner, deck_of)
+            mine = s.for_kind(spec.kind)
+            jobs.append(Job(lib, corner, cell, "static", b, mine))
+            arcs = spec.arcs()
+            for p in spec.inputs:
+                group = [a for a in arcs if a.related == p]
+                if group:
+                    jobs.append(Job(lib, corner, cell, p, b, mine, group))
     return jobs
 
 
-def planned_runs(jobs):
-    """The most ngspice runs the jobs can make, by corner."""
+def planned(jobs):
+    """{corner: (the most ngspice runs, the most points)} that the jobs can make."""
     out = {}
     for j in jobs:
-        out[j.corner.name] = out.get(j.corner.name, 0) + j.planned_runs()
+        runs, points = out.get(j.corner.name, (0, 0))
+        out[j.corner.name] = (runs + j.planned_runs(), points + j.planned_points())
     return out
 
 
@@ -259,7 +306,7 @@ def assemble(lib, corner, jobs, results):
             continue
         st = results[(corner.name, j.cell, "static")]
         spec = j.bench.spec
-        arcs = [_energies(a, results[(corner.name, j.cell, a.name)], st, j, corner)
+        arcs = [_energies(a, results[(corner.name, j.cell, a.related)][a.name], st, j, corner)
                 for a in spec.arcs()]
         cells[j.cell] = {"kind": spec.kind,
                          "ports": spec.ports,
@@ -283,7 +330,8 @@ def _energies(a, r, static, job, corner):
     out = {"related": a.related, "output": a.output, "sense": a.sense,
            "index_1": r["index_1"], "index_2": r["index_2"], "side_state": r["state"]}
     for d in ("rise", "fall"):
-        e, st = r["edge"][d], r["state"][d]
+        e, st, moved = r["edge"][d], r["state"][d], r["moved"][d]
+        name = deck.keys(e, a.output)
         before = leak[logic.when({**st, a.related: 0 if e == 1 else 1})]
         after = leak[logic.when({**st, a.related: 1 if e == 1 else 0})]
         delay, slew, energy = [], [], []
@@ -294,13 +342,14 @@ def _energies(a, r, static, job, corner):
                 ramp, tw, _ = deck.window(job.s, sl, ld)
                 t_start = deck.T0_NS * 1e-9 + (0 if e == 1 else ramp + tw)
                 t_end = t_start + ramp + tw
-                t_cross = t_start + ramp / 2 + v[f"d{e}"]
+                t_cross = t_start + ramp / 2 + v[name["d"]]
                 e_sup = -sum(b.level(b.spec.ports[p]) * v[f"q{e}_{p.lower()}"] for p in sup)
-                e_load = ld * 1e-12 * vdd * (v[f"yb{e}"] - v[f"ya{e}"]) if d == "rise" else 0.0
+                swings = [v[deck.keys(e, y)["yb"]] - v[deck.keys(e, y)["ya"]] for y in moved]
+                e_load = sum(ld * 1e-12 * vdd * x for x in swings if x > 0)
                 e_leak = before * (t_cross - t_start) + after * (t_end - t_cross)
-                drow.append(v[f"d{e}"] * 1e9)
-                srow.append(v[f"s{e}"] * 1e9)
-                erow.append((e_sup - e_load - e_leak) * 1e12)
+                drow.append(v[name["d"]] * 1e9)
+                srow.append(v[name["s"]] * 1e9)
+                erow.append((e_sup - e_load - e_leak) / len(moved) * 1e12)
             delay.append(drow)
             slew.append(srow)
             energy.append(erow)
@@ -308,7 +357,7 @@ def _energies(a, r, static, job, corner):
     return out
 
 
-def characterise(targets, out="build", s=None, n=None, cells=None, netlists=None, models=deck.MODELS,
+def characterise(targets, out="build", s=None, n=None, cells=None, netlists=None, models=deck.KIT,
                  log=print):
     """Characterise each (library, corners) of targets (corners None: all of the library's) in one
     pool; write build/char/KEY/CORNER/results.json and return {(key, corner name): results}."""
@@ -316,7 +365,7 @@ def characterise(targets, out="build", s=None, n=None, cells=None, netlists=None
     jobs, pairs = [], []
     for lib, corners in targets:
         corners = [lib.corner(c) if isinstance(c, str) else c for c in (corners or lib.corners)]
-        jobs += plan(lib, corners, s, cells, netlists=netlists, models=models)
+        jobs += plan(lib, corners, s, cells, netlists=netlists, models=models, out=out)
         pairs += [(lib, c) for c in corners]
     folder = Path(out) / "char"
     t0 = time.perf_counter()
@@ -328,6 +377,7 @@ def characterise(targets, out="build", s=None, n=None, cells=None, netlists=None
         res = assemble(lib, c, mine, results[lib.key])
         runs = [r for j in mine for r in j.runs]
         res["runs"] = {"count": len(runs), "seconds": round(sum(x for _, x, _ in runs), 1),
+                       "points": sum(p for _, _, p in runs),
                        "each": [{"cell": j.cell, "arc": j.arc, "run": name, "points": pts, "seconds": round(x, 2)}
                                 for j in mine for name, x, pts in j.runs]}
         path = folder / lib.key / c.name / "results.json"
@@ -336,11 +386,11 @@ def characterise(targets, out="build", s=None, n=None, cells=None, netlists=None
         tmp.write_text(json.dumps(res, indent=1) + "\n")
         os.replace(tmp, path)
         out_all[(lib.key, c.name)] = res
-        log(f"targe char {lib.key} --corner {c.name}: {len(runs)} ngspice runs "
-            f"(planned at most {sum(j.planned_runs() for j in mine)}), "
-            f"{sum(x for _, x, _ in runs) / max(1, len(runs)):.1f} s per run")
+        points = sum(p for _, _, p in runs)
+        log(f"targe char {lib.key} --corner {c.name}: {len(runs)} ngspice runs, {points} points "
+            f"(planned at most {sum(j.planned_points() for j in mine)}), "
+            f"{sum(x for _, x, _ in runs):.1f} s in ngspice")
     runs = [r for j in jobs for r in j.runs]
-    secs = sum(x for _, x, _ in runs)
-    log(f"targe char: {len(runs)} ngspice runs in {wall:.1f} s on {n or workers()} workers; "
-        f"{secs / max(1, len(runs)):.1f} s per run")
+    log(f"targe char: {len(runs)} ngspice runs, {sum(p for _, _, p in runs)} points in {wall:.1f} s "
+        f"on {n or workers()} workers; {sum(x for _, x, _ in runs):.1f} s in ngspice")
     return out_all

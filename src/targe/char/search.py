@@ -4,6 +4,8 @@ fail; otherwise it fails, naming cell, corner and grid point. Then it halves the
 number of times (spec/spec.toml [char] search_halvings): a count, never a time.
 
 The result is the last simulated value that passed, within window / 2**halvings of one that failed.
+bisect() drives a simulation per step; a deck runs the same steps inside one ngspice session
+(deck.search), and from_session() reads its line.
 """
 from dataclasses import dataclass
 
@@ -49,3 +51,27 @@ def _verdict(simulate, x, what, cell, corner, arc, point):
         raise CharError(f"{what}: the simulation at {x} gave {v!r}, not a pass or a fail",
                         cell=cell, corner=corner, arc=arc, point=point)
     return v
+
+
+def from_session(values, lo, hi, halvings, *, cell, corner, point, arc=None, what="search"):
+    """The result of deck.search's POINT line ({lo_ok, hi_ok, passing, failing, steps})."""
+    if not lo < hi:
+        raise CharError(f"{what}: window {lo} .. {hi} is empty", cell=cell, corner=corner, arc=arc, point=point)
+    lo_ok, hi_ok = values["lo_ok"], values["hi_ok"]
+    for name, v in (("lo_ok", lo_ok), ("hi_ok", hi_ok)):
+        if v not in (0.0, 1.0):
+            raise CharError(f"{what}: {name} = {v!r} is not a pass or a fail",
+                            cell=cell, corner=corner, arc=arc, point=point)
+    if lo_ok == hi_ok:
+        state = "pass" if lo_ok else "fail"
+        raise CharError(f"{what}: window {lo} .. {hi} does not bracket the edge: both ends {state}",
+                        cell=cell, corner=corner, arc=arc, point=point)
+    if values["steps"] != halvings:
+        raise CharError(f"{what}: the session halved {values['steps']:g} times, not {halvings}",
+                        cell=cell, corner=corner, arc=arc, point=point)
+    good, bad = values["passing"], values["failing"]
+    inside = min(lo, hi) <= min(good, bad) and max(good, bad) <= max(lo, hi)
+    if not inside or abs(good - bad) > abs(hi - lo) / 2 ** halvings * (1 + 1e-9):
+        raise CharError(f"{what}: the session's last step {good} .. {bad} is not a halving of {lo} .. {hi}",
+                        cell=cell, corner=corner, arc=arc, point=point)
+    return Found(good, bad, 2 + halvings)
