@@ -1,13 +1,15 @@
-"""The characteriser: ngspice decks on the extracted netlists, one process per (cell, corner, arc),
+"""The characteriser: ngspice decks on the extracted netlists, one process per (cell, corner, input),
 measurements read back, and the results that the Liberty writer (liberty.py) turns into a library.
 
+    models.py    the per-corner model deck, build/models/PROCESS.spice, from the kit's files
     library.py   the library's cells, corners and files, read from its sign-off configuration
     logic.py     a cell's function (cells/NAME.toml): arcs, senses, side states, the slowest pick
     grid.py      the index grid (spec/spec.toml [char]) and the points added where a table bends
-    deck.py      the ngspice decks: one session per job, grid points in its .control loop
+    deck.py      the ngspice decks: one session per job, grid points and searches in its .control
     ngspice.py   one ngspice run in its own folder; a failure or an unparsed line is a CharError
     search.py    the bracket-checked bisection for setup, hold and pulse widths
-    runner.py    the jobs, the worker pool, the results and the run count
+    runner.py    the jobs, the worker pool and the results
+    budget.py    the budget in simulated points, by class of cell
     liberty.py   the Liberty writer (and a reader for the views it feeds)
 """
 from ..errors import TargeError
