@@ -7,6 +7,7 @@ top of the work tree and prints the summary. Standard library only.
     python3 studies/inv_1_sizing/run.py
 """
 import csv
+import os
 import re
 import subprocess
 import sys
@@ -43,6 +44,19 @@ def on_grid(w):
 def fits(wn, wp):
     eps = 1e-9  # widths are parsed from text; compare on the grid, not in binary
     return (N_FLOOR - eps <= wn <= N_BAND_MAX + eps) and (P_FLOOR - eps <= wp <= P_BAND_MAX + eps)
+
+
+def make_models():
+    """build/models/tt.spice and ss.spice, which the corner decks include."""
+    python = TREE / ".venv" / "bin" / "python"
+    if not python.is_file():
+        sys.exit(f"{python} is missing: the model decks are written by the project's own environment "
+                 f"(python -m targe.cli models {' '.join(CORNERS)})")
+    env = dict(os.environ, PYTHONPATH=str(TREE / "src"))
+    r = subprocess.run([str(python), "-m", "targe.cli", "models", *CORNERS], cwd=TREE, env=env,
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        sys.exit(f"targe models {' '.join(CORNERS)} failed:\n{r.stdout}{r.stderr}")
 
 
 def run_corner(corner):
@@ -98,11 +112,15 @@ def describe():
     head = subprocess.run(["git", "-C", str(TREE), "rev-parse", "--short", "HEAD"],
                           capture_output=True, text=True)
     commit = head.stdout.strip() if head.returncode == 0 else "none (no commit yet)"
+    dirty = subprocess.run(["git", "-C", str(TREE), "status", "--porcelain"], capture_output=True, text=True)
+    if head.returncode == 0 and dirty.stdout.strip():
+        commit += " with uncommitted changes"
     return ver, commit
 
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
+    make_models()
     res = {c: run_corner(c) for c in CORNERS}
     ver, commit = describe()
     tt_rows, ss_rows = res["tt"][1], res["ss"][1]

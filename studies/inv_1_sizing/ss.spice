@@ -1,5 +1,5 @@
 * inv_1 sizing, slow corner: ss models, 1.60 V, 100 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include ../../build/models/ss.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .temp 100
 .param vdd=1.60

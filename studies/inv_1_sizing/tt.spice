@@ -1,5 +1,5 @@
 * inv_1 sizing, typical corner: tt models, 1.80 V, 25 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../build/models/tt.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .temp 25
 .param vdd=1.80

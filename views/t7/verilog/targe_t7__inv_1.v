@@ -41,7 +41,7 @@ module targe_t7__inv_1 (
 
     specify
         // (rise, fall) in ns, from targe_t7__tt_025C_1v80.lib
-        // A -> Y: cell_rise, cell_fall at slew 0.1225 ns, load 0.00707 pF (index_1[4], index_2[4]: the middle point of spec/spec.toml [char])
+        // A -> Y: cell_rise, cell_fall at slew 0.1225 ns, load 0.00707 pF (index_1[5], index_2[4]: the middle point of spec/spec.toml [char])
         (A -=> Y) = (0.099, 0.092);
     endspecify
 endmodule

@@ -53,6 +53,7 @@ Per-cell targets remake one view alone, e.g. `make build/t8/gds/targe_t8__inv_1.
     targe draw inv_1 tap_1 --template templates/t8.toml --out build     # t8 views of source cells
     targe retarget build/t8/record/targe_t8__inv_1.json --to templates/t7.toml --out build
     targe site --template templates/t7.toml --out build                # targe_t7site's LEF
+    targe models tt ss   # build/models/tt.spice, ss.spice: the kit's continuous FETs at each corner
     make char            # signoff extract, then characterise both libraries (build/lib/tN)
     make update-views    # copy the built LEF, Liberty, Verilog and CDL into views/tN (commit them)
     make compare         # reports/compare_{tt,ss}.{md,csv}: extracted cells against the kit's
@@ -60,3 +61,10 @@ Per-cell targets remake one view alone, e.g. `make build/t8/gds/targe_t8__inv_1.
 
 Each view lands in build/TEMPLATE/{gds,lef,cdl,mag,record}/. The retargeter reads only the t8
 record and the source schematic, never the cell's drawing code.
+
+Every deck that TARGE writes (the characteriser's, `targe compare`'s and the studies') includes the
+corner's model deck, which `targe models` writes from the kit's own files: the corner's section of
+libs.tech/combined/sky130.lib.spice less its discrete legacy models, with special_nfet_01v8's model
+for the corner. It loads in about 0.2 s where the whole library takes 9.5 s. An extracted cell gives
+the same delays on both within 0.1 % at tt and ss (tests/test_models.py, run after extraction), and
+a device that the deck does not model stops the run with ngspice's model error.

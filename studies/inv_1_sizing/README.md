@@ -1,13 +1,15 @@
 # inv_1 sizing study
 
 Picks the transistor widths of the static inverter `inv_1` (one nfet_01v8 finger, one pfet_01v8
-finger, L = 0.15 um) by simulating its schematic in ngspice on the kit's combined models.
+finger, L = 0.15 um) by simulating its schematic in ngspice on the kit's SKY130 models.
 
 ## What was run
 
-    python3 studies/inv_1_sizing/run.py        # from the top of the work tree; about 1 minute
+    python3 studies/inv_1_sizing/run.py        # from the top of the work tree; about 40 s
 
-`run.py` (standard library only) runs `ngspice -b tt.spice`, then `ngspice -b ss.spice`, one
+`run.py` (standard library only) first writes the model decks `build/models/tt.spice` and `ss.spice`
+with `.venv/bin/python -m targe.cli models tt ss` (PYTHONPATH=src), and stops if the project's
+`.venv` is missing. It then runs `ngspice -b tt.spice`, then `ngspice -b ss.spice`, one
 process at a time, in this folder so that `.spiceinit` is read. It writes `tt.log`, `ss.log`,
 `sweep.csv` and `summary.md` to `build/studies/inv_1_sizing/`. It stops on a non-zero exit, on any
 log line with "error", "failed" or "no such", on a missing point, or on a width off the 5 nm grid.
@@ -15,15 +17,21 @@ It reads its bounds from the project instead of restating them: the grid and the
 `rules/sky130.toml` (`[grid]`, `[finger] nfet_01v8_min`, `pfet_min`), and the single-finger limits
 from the N and P diffusion bands of `templates/t8.toml` (0.65 um and 1.00 um).
 
-The run recorded here: ngspice-45, kit sky130A under /opt/pdk, the work tree having no commit yet
-(this study, `rules/sky130.toml` and `templates/t8.toml` were untracked files when it ran).
+The figures below are from the first run, with ngspice-45 and the kit sky130A under /opt/pdk,
+before the work tree's first commit (this study, `rules/sky130.toml` and `templates/t8.toml` were
+untracked files). That run loaded the kit's combined library (`.lib .../combined/sky130.lib.spice
+tt`), and the corner decks now include the model deck instead. Two later runs with ngspice-45 print
+the same REF and RESULT lines to the last digit: one on the combined library at commit 31f5727, and
+one on the model deck at commit d98df5e with uncommitted changes. Every figure below agrees with
+the model-deck run at its printed precision, except the fits column, which the section on the P
+band explains.
 
 | file | what it holds |
 |---|---|
 | `inv_1.spice` | the study's schematic: `.subckt inv_1 A VGND VNB VPB VPWR Y` with parameters wn, wp (um) |
 | `fo4.spice` | the bench: ramp input, inv_1 driving four identical inv_1, and the kit's inv_1 driving four of itself |
 | `sweep.spice` | the `.control` block: the fixed lists of widths, the measurements, one echoed line per point |
-| `tt.spice`, `ss.spice` | the corner decks: `.lib .../combined/sky130.lib.spice tt` (or `ss`), temperature, vdd |
+| `tt.spice`, `ss.spice` | the corner decks: `.include ../../build/models/tt.spice` (or `ss`), temperature, vdd |
 | `.spiceinit` | `ngbehavior=hsa` and `ng_nomodcheck`, as the kit's `combined/spinit` asks; `num_threads=1` |
 | `run.py` | the driver above |
 
@@ -141,7 +149,7 @@ Chosen sizes, from the sweep rows wn = 0.420, wp = 1.000:
 | corner | fall (ps) | rise (ps) | rise / fall | out slew fall, rise (ps, 20-80 %) | cin (fF) | FO4 load (fF) |
 |---|---|---|---|---|---|---|
 | tt, 1.80 V, 25 C | 57.5 | 63.8 | 1.110 | 55.8, 69.5 | 1.795 | 7.18 |
-| ss, 1.60 V, 100 C | 84.7 | 74.5 | 0.880 | 91.9, 88.5 | 1.761 | 7.05 |
+| ss, 1.60 V, 100 C | 84.7 | 74.5 | 0.880 | 91.9, 88.5 | 1.761 | 7.04 |
 
 ## Not run
 
