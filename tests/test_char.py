@@ -252,9 +252,13 @@ def test_a_non_converging_run_fails_naming_the_point():
 
 
 def test_an_unparsed_measurement_fails_naming_the_point(tmp_path):
-    # R_OUT x the largest load is 6 ns: in its 8 ns window the output never reaches 80 %, while at
-    # every smaller load it does
-    b = bench(ideal_netlist(tmp_path / "net", r_out=6e4), models=None)
+    # the output reaches 80 % in 1.61 R_OUT C after the input: R_OUT is chosen so that this is past
+    # the settling window at the largest load and inside it at every smaller one
+    s = settings()
+    window = [(s.settle_ns + s.settle_ns_per_pf * c) * 1e-9 for c in LOADS[-2:]]
+    low, high = window[0] / (1.61 * LOADS[-2] * 1e-12), window[1] / (1.61 * LOADS[-1] * 1e-12)
+    assert high < low
+    b = bench(ideal_netlist(tmp_path / "net", r_out=(low * high) ** 0.5), models=None)
     with pytest.raises(CharError) as e:
         arc_job(b).run(tmp_path / "run")
     msg = str(e.value)
