@@ -38,8 +38,10 @@ study's tables are in studies/char_budget/README.md.
 
 `taskset -c 0,1 make char` with the layouts built, at commit 0f2cc61 (8-core machine, limited to
 two), took 40.0 s: 26.2 s in `targe char t8 t7` and 14 s of extraction and views. It simulated
-544 points in 20 sessions, 136 a library and corner, where at most 229 were planned. At commit
-31f5727 the same stage took 160.7 s. The CI stage figures of both runs are in reports/stages.md.
+544 points in 20 sessions, 136 a library and corner, where at most 229 were planned. Its 49.4 s in
+ngspice come to 0.091 s a point with the operating points and model loads, beside the study's
+0.11 s for inv_1's transients. At commit 31f5727 the same stage took 160.7 s. In CI on 2 cores
+(reports/stages.md) the stage, with the model-deck tests, took 61.2 s.
 
 ## Extrapolation to the twelve cells
 

@@ -1,21 +1,23 @@
-# CI stage times against the 2-core budget
+# CI stage times and memory against the 2-core budget
 
-The plan's section 15 (review R7): each stage of `make check` timed by `targe.stage` beside its
-budget in spec/spec.toml [budget]. Both runs: `bash .ci/run` in a fresh clone of main at commit
-2f6394a, with an empty HOME and CI=true, on this machine (8 cores, Intel Xeon @ 2.00 GHz), once with
-all cores and once under `taskset -c 0,1`. The numbers are the lines .ci/run printed.
+Each stage of `make check` is run by `targe.stage`, which prints its time beside its budget in
+spec/spec.toml [budget] and its memory beside peak_memory_gb (8 GB). Memory is given twice: GNU
+time's largest resident set of one process, and the resident sets of the stage's whole process tree
+added up, sampled every 0.5 s. Both runs below were `bash .ci/run` in a fresh clone of main at
+commit c7411ca, with an empty HOME and CI=true, on this machine (8 cores, Intel Xeon @ 2.00 GHz),
+once under `taskset -c 0,1` and once with all cores. The figures are the lines .ci/run printed.
 
-| stage | budget (2 cores) | 8 cores | 2 cores (`taskset -c 0,1`) |
-|---|---|---|---|
-| install (virtual environment, pip) | counted with the unit tests | 53 s | 42 s |
-| unit tests (`make test`, 801 passed, 1 strict xfail) | 4 min with install | 66.5 s | 61.2 s |
-| draw, retarget, write views (`make all`) | 2 min | 5.7 s | 3.6 s |
-| extract and characterise (`make char`) | 20 min | 68.5 s | 106.5 s |
-| blocks | 5 min | not built (plan step 5) | not built |
-| sign-off of both libraries side by side, fault included (`make signoff`) | 19 min | 25.3 s | 34.4 s |
-| all of .ci/run | 50 min | 219 s | 248 s |
+| stage | budget (2 cores) | 2 cores | 8 cores | largest process | whole stage (2 cores, 8 cores) |
+|---|---|---|---|---|---|
+| install (virtual environment, pip) | counted with the unit tests | 45 s | 42 s | | |
+| unit tests (`make test`, 854 passed, 1 strict xfail) | 4 min with install | 44.6 s | 39.1 s | 0.21 GB | 0.26 GB, 0.27 GB |
+| draw, retarget, write views (`make all`) | 2 min | 5.0 s | 4.5 s | 0.10 GB | 0.10 GB, 0.10 GB |
+| extract, characterise, model-deck tests (`make test-extracted`) | 20 min | 61.2 s | 37.1 s | 0.18 GB | 0.26 GB, 0.26 GB |
+| blocks | 5 min | not built (plan step 5) | not built | | |
+| sign-off of both libraries side by side, fault included (`make signoff`) | 19 min | 47.2 s | 22.1 s | 0.38 GB | 1.79 GB, 1.87 GB |
+| all of .ci/run | 50 min | 203 s | 146 s | | |
 
-Every built stage is within its budget at two cells a library. Install and unit tests together take
-119.5 s (8 cores) and 103.2 s (2 cores) of their 4 minutes. The characterisation stage is within
-budget now but not for the plan's twelve cells: reports/char_budget.md extrapolates 138 to 321 min
-on 2 cores, a row of signoff/pending (plan:budget:characterise). Peak memory was not measured.
+Every built stage is within its time budget at two cells a library, and the whole of CI peaks at
+1.9 GB, during sign-off, against 8 GB. The characterisation stage is within budget for the cells
+built, but not for the plan's twelve cells, which reports/char_budget.md extrapolates to 482 min on
+2 cores (plan:budget:characterise in signoff/pending).
