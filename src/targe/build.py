@@ -1,12 +1,16 @@
 """Drawing a source cell into a template and writing its views: GDS, LEF, CDL and the record."""
 import importlib.util
 import os
+import shutil
 import subprocess
+import traceback
 from pathlib import Path
 
 from . import ROOT, rules as _rules, template as _template
 from .errors import DrawError, SchematicError, TargeError, read_toml
+from .draw import Stick
 from .io import gds, lef, mag, record, spice
+from .cell import port_kinds
 from .render import render
 
 SUPPLIES = {"power", "ground", "nwell", "pwell"}
@@ -40,11 +44,34 @@ def load_stick(py, name):
     if spec is None or not Path(py).exists():
         raise DrawError("cell source not found", path=py)
     mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    stick = mod.draw()
+    try:
+        spec.loader.exec_module(mod)
+    except SyntaxError as exc:
+        raise DrawError(f"syntax error: {exc.msg}", path=py, item=f"line {exc.lineno}") from None
+    except TargeError:
+        raise
+    except Exception as exc:
+        raise _source_error(exc, py) from None
+    if not callable(getattr(mod, "draw", None)):
+        raise DrawError("the cell source defines no draw()", path=py)
+    try:
+        stick = mod.draw()
+    except TargeError:
+        raise
+    except Exception as exc:
+        raise _source_error(exc, py) from None
+    if not isinstance(stick, Stick):
+        raise DrawError(f"draw() returns {type(stick).__name__}, not a Stick", path=py)
     if stick.cell != name:
         raise DrawError(f"draw() returns cell '{stick.cell}'", path=py, item=name)
     return stick
+
+
+def _source_error(exc, py):
+    """An exception raised while a cell source runs, at the last line of that file it passed through."""
+    lines = [f.lineno for f in traceback.extract_tb(exc.__traceback__) if Path(f.filename) == Path(py)]
+    where = f"line {lines[-1]}" if lines else None
+    return DrawError(f"{type(exc).__name__}: {exc}", path=py, item=where)
 
 
 def check_ports(name, sch, spec, stick, toml_path):
@@ -65,17 +92,19 @@ def check_sizes(sch, R):
     """The schematic's sizes against the floors and model bins (review R1) and poly.1a: a schematic
     that names nfet_01v8 under 0.42 um could not be simulated, whatever the layout."""
     from .retarget.plan import check_finger, model_for
+    edge = R.get("finger.nfet_01v8_min")
     for d in sch.devices:
-        try:
-            check_finger(d, d.w, R)
-        except TargeError as exc:
-            raise SchematicError(str(exc), path=sch.path, item=d.name) from None
-        if model_for(d, d.w, R) != d.model:
-            raise SchematicError(f"a finger of {d.w / 1000:.3f} um is modelled as {model_for(d, d.w, R)}, "
-                                 f"not {d.model} ({R.cite('finger.nfet_01v8_min')})", path=sch.path, item=d.name)
-        if d.l < R.nm("poly.width"):
-            raise SchematicError(f"length {d.l / 1000:.3f} um is under {R.cite('poly.width')}",
+        check_finger(d, d.w, R, SchematicError, sch.path)
+        model = model_for(d, d.w, R)
+        if model != d.model:
+            side = "under" if d.w < R.nm("finger.nfet_01v8_min") else "at or over"
+            raise SchematicError(f"a finger of {d.w / 1000:.3f} um is {side} {edge.value:.3f} um "
+                                 f"({edge.rule}, {edge.source}), so it is modelled as {model}, not {d.model}",
                                  path=sch.path, item=d.name)
+        if d.l < R.nm("poly.width"):
+            poly = R.get("poly.width")
+            raise SchematicError(f"length {d.l / 1000:.3f} um is under {poly.value:.3f} um "
+                                 f"({poly.rule}, {poly.source})", path=sch.path, item=d.name)
 
 
 def draw(name, template_path, cells_dir=None, rules_path=None):
@@ -86,10 +115,10 @@ def draw(name, template_path, cells_dir=None, rules_path=None):
     sch = spice.parse(sp)
     check_sizes(sch, R)
     spec = load_spec(tm)
-    stick = load_stick(py, name)
     try:
+        stick = load_stick(py, name)
         check_ports(name, sch, spec, stick, tm)
-        cell, _ = render(stick, sch.devices, t, R, ports=sch.ports)
+        cell, _ = render(stick, sch.devices, t, R, ports=sch.ports, kinds=port_kinds(name, tm))
     except TargeError as exc:
         if exc.path:
             raise
@@ -104,8 +133,8 @@ def header(command):
 
 
 def write_views(cell, stick, sch, out, command, only=None, devices=None):
-    """Every view of a cell under out/<template>/: gds, lef, cdl, record. All are made in memory
-    before the first is written, so a failure leaves none half-made."""
+    """Every view of a cell under out/<template>/: gds, lef, cdl, record, mag. Either every view asked
+    for is written, or none is changed and the error names the view that failed."""
     out = Path(out) / cell.template.name
     h = header(command)
     lef_text = lef.macro(cell, h)
@@ -116,36 +145,79 @@ def write_views(cell, stick, sch, out, command, only=None, devices=None):
         "record": out / "record" / f"{cell.name}.json",
         "mag": out / "mag" / f"{cell.name}.mag",
     }
-    # Each view goes to a .part file first; only when every one is written are they renamed, so a
-    # failing writer leaves no view of this cell that looks good.
+    kinds = list(only or paths)
+
+    # Each view goes to a .part file beside it first, and only when every one is written are they
+    # renamed, so a failing writer leaves no view of this cell that looks good.
     staged = []
     try:
-        for kind in (only or paths):
-            p = paths[kind]
-            part = p.with_name(p.name + ".part")
-            p.parent.mkdir(parents=True, exist_ok=True)
-            if kind == "gds":
-                gds.cell_to_gds(cell).write_gds(str(part))
-            elif kind == "lef":
-                part.write_text(lef_text)
-            elif kind == "cdl":
-                part.write_text(spice.cdl_text(sch, cell.name, h, devices))
-            elif kind == "mag":
-                part.write_text(mag.text(cell))
-            elif kind == "record":
-                part.write_text(record.text(cell, stick, sch.path.relative_to(ROOT)
-                                            if sch.path.is_relative_to(ROOT) else sch.path))
-            staged.append((part, p))
-    except BaseException:
-        for kind in (only or paths):
+        for kind in kinds:
+            view = paths[kind]
+            part = _part(view)
             try:
-                paths[kind].with_name(paths[kind].name + ".part").unlink(missing_ok=True)
-            except OSError:
-                pass
+                view.parent.mkdir(parents=True, exist_ok=True)
+                if kind == "gds":
+                    gds.save(gds.cell_to_gds(cell), part)
+                elif kind == "lef":
+                    part.write_text(lef_text)
+                elif kind == "cdl":
+                    part.write_text(spice.cdl_text(sch, cell.name, h, devices))
+                elif kind == "mag":
+                    part.write_text(mag.text(cell))
+                elif kind == "record":
+                    part.write_text(record.text(cell, stick, sch.path.relative_to(ROOT)
+                                                if sch.path.is_relative_to(ROOT) else sch.path))
+            except OSError as exc:
+                raise spice.write_error(exc, view) from None
+            staged.append((part, view))
+        _rename_all(staged)
+    except BaseException:
+        for kind in kinds:
+            spice.discard(_part(paths[kind]))
         raise
-    for part, p in staged:
-        os.replace(part, p)
     return paths
+
+
+def _part(view):
+    return view.with_name(view.name + ".part")
+
+
+def _rename_all(staged):
+    """Rename every (.part, view) pair. A view already there is first linked to .old and kept until
+    every rename has succeeded, so that a failed rename can put back each view as it was."""
+    done = []
+    for part, view in staged:
+        old = view.with_name(view.name + ".old")
+        try:
+            kept = None
+            if view.is_file():
+                spice.discard(old)
+                try:
+                    os.link(view, old)
+                except OSError:
+                    # a filesystem without hard links gets a copy instead
+                    shutil.copy2(view, old)
+                kept = old
+            os.replace(part, view)
+            done.append((view, kept))
+        except OSError as exc:
+            spice.discard(old)
+            stuck = []
+            for renamed, was in reversed(done):
+                try:
+                    if was is None:
+                        renamed.unlink(missing_ok=True)
+                    else:
+                        os.replace(was, renamed)
+                except OSError:
+                    stuck.append(str(renamed))
+            reason = spice.write_error(exc, view).strerror
+            outcome = (f"and {', '.join(stuck)} could not be put back" if stuck
+                       else "so no view of the cell was changed")
+            raise OSError(exc.errno, f"{reason}, {outcome}", str(view)) from None
+    for _, kept in done:
+        if kept is not None:
+            spice.discard(kept)
 
 
 def write_site(template_path, out):

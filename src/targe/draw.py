@@ -9,7 +9,8 @@ template's tracks and bands (fixed in y):
 - tap strips (p-tap in the N band, n-tap in the P band) in tap cells;
 - li1 wires: vertical on a column between anchors, horizontal on a track between columns;
 - poly contacts on a column in the channel, poly links from a gate column to a contact column;
-- pins on a column (x on the pin grid) and a track.
+- pins on a column (x on the pin grid) and a track, each over a wire, contacted region or poly
+  contact of its own net.
 A column shared by items of both bands holds them at one x. Everything here is template-free:
 the same model renders in any template, which is what the retargeter relies on.
 """
@@ -167,7 +168,23 @@ class Stick:
             self.index(p.col)
         for p in self.pins:
             self.index(p.col)
+            if not self.supports(p):
+                raise DrawError(f"pin {p.net} on column {p.col}, track {p.track} stands on no wire or "
+                                f"contacted region of {p.net}", item=self.cell)
         return self
+
+    def supports(self, pin):
+        """What of the pin's net can lie under it: a horizontal wire on its track over its column, or a
+        vertical wire, contacted region or poly contact on its column. Whether the latter reach the
+        track's y depends on the template, so render() checks that."""
+        at = self.index(pin.col)
+        out = [w for w in self.hwires if w.net == pin.net and w.track == pin.track
+               and self.index(w.cols[0]) <= at <= self.index(w.cols[1])]
+        out += [w for w in self.vwires if w.net == pin.net and w.col == pin.col]
+        out += [it for st in self.strips for it in st.items
+                if isinstance(it, Region) and it.contact and it.net == pin.net and it.col == pin.col]
+        out += [c for c in self.polycons if c.net == pin.net and c.col == pin.col]
+        return out
 
     def to_dict(self):
         def enc(obj):

@@ -7,7 +7,7 @@ import math
 from dataclasses import dataclass
 
 from . import compact
-from .cell import Cell, PinShape
+from .cell import PORT_KINDS, Cell, PinShape, check_port_kinds
 from .draw import Gate, Region
 from .errors import DrawError, SchematicError
 
@@ -94,6 +94,7 @@ class Renderer:
         self.region_li = {}     # (strip, col) -> (y0, y1) of the li1 over its contacts
         self.region_cons = {}   # (strip, col) -> [licon y0 ...]
         self.gate_poly = {}     # (col, net) -> [y0, y1] hull of the poly on that column
+        self.pin_spans = []     # (pin column, (col_a, col_b)) of pins on a horizontal wire alone
         r = rules
         self.L = None
         self.lc = r.nm("licon.size")
@@ -232,9 +233,27 @@ class Renderer:
         for w in s.hwires:
             y = t.track(w.track).y
             self.add(cls=w.layer, x0=-lw, x1=lw, y0=y - lw, y1=y + lw, net=w.net, owner="li", span=tuple(w.cols))
+        self.check_pins()
         for p in s.pins:
             y = t.track(p.track).y
             self.add(cls="li1", x0=-lw, x1=lw, y0=y - lw, y1=y + lw, net=p.net, owner="li", col=p.col)
+
+    def check_pins(self):
+        """Every pin's square (its column, its track) lies on li1 of its own net: a wire, a
+        contacted region or a poly contact. Columns are matched by name, never by where compaction
+        happens to place them, so a pin one column past its wire is refused in every template."""
+        s, idx = self.s, self.s.index
+        lw = self.R.nm("li1.width") // 2
+        for p in s.pins:
+            y = self.t.track(p.track).y
+            under = [f for f in self.features if f.cls == "li1" and f.net == p.net
+                     and f.y0 <= y - lw and y + lw <= f.y1
+                     and (f.col == p.col if f.col else idx(f.span[0]) <= idx(p.col) <= idx(f.span[1]))]
+            if not under:
+                raise DrawError(f"pin {p.net} on column {p.col}, track {p.track} stands on no wire or "
+                                f"contacted region of {p.net}", item=s.cell)
+            if not any(f.col for f in under):
+                self.pin_spans.append((p.col, under[0].span))
 
     def anchor(self, w, end):
         t = self.t
@@ -284,6 +303,9 @@ class Renderer:
         spans = [f for f in self.features if f.span]
         for f in spans:
             g.at_least(f.span[0], f.span[1], 0, f"{f.name}: runs left to right")
+        for col, (a, b) in self.pin_spans:
+            g.at_least(a, col, 0, f"pin on {col}: within its wire {a}..{b}")
+            g.at_least(col, b, 0, f"pin on {col}: within its wire {a}..{b}")
         for i, a in enumerate(cols):
             for b in cols[i + 1:]:
                 if a.col == b.col:
@@ -292,9 +314,9 @@ class Renderer:
                 s_ = self.space(a, b)
                 if s_ is None:
                     continue
-                if idx(a.col) > idx(b.col):
-                    a, b = b, a
-                g.at_least(a.col, b.col, s_ + a.x1 - b.x0, f"{a.name} | {b.name} ({self.rule(a, b)})")
+                left, right = (a, b) if idx(a.col) < idx(b.col) else (b, a)
+                g.at_least(left.col, right.col, s_ + left.x1 - right.x0,
+                           f"{left.name} | {right.name} ({self.rule(left, right)})")
         for sp in spans:
             ia, ib = idx(sp.span[0]), idx(sp.span[1])
             members = self.span_members(sp)
@@ -454,8 +476,9 @@ class Renderer:
                                 f"{self.R.cite('li1.space')}", item=self.s.cell)
 
 
-def render(stick, devices, template, rules, name=None, ports=None):
-    """Place and draw a stick model in a template; devices are the schematic's (or the plan's)."""
+def render(stick, devices, template, rules, name=None, ports=None, kinds=None):
+    """Place and draw a stick model in a template; devices are the schematic's (or the plan's).
+    ports are the schematic's port names and kinds its ports table ({port: kind})."""
     stick.validate()
     name = name or template.cell_name(stick.cell)
     r = Renderer(stick, devices, template, rules, name)
@@ -466,26 +489,46 @@ def render(stick, devices, template, rules, name=None, ports=None):
     cell = r.emit(pos, width)
     cell.devices = list(devices)
     cell.ports = list(ports or [])
-    _pins(cell, stick)
+    _pins(cell, stick, kinds)
     return cell, graph
 
 
-def _pins(cell, stick):
-    """Pin records for the LEF: signal pins take all li1 of their net; rails and wells as the kit's."""
-    t = cell.template
-    signal = {p.net for p in stick.pins}
-    directions = {}
-    for net in signal:
-        directions[net] = "INPUT"
-    for d in cell.devices:
-        for net in (d.drain, d.source):
-            if net in signal:
-                directions[net] = "OUTPUT"
-    for net in sorted(signal):
-        rects = [r for r in cell.on("li1") if r.net == net]
-        cell.pins[net] = PinShape(net, directions[net], "SIGNAL", rects)
-    for net, use in (("VPWR", "POWER"), ("VGND", "GROUND")):
-        cell.pins[net] = PinShape(net, "INOUT", use, [r for r in cell.on("met1") if r.net == net])
+def _pins(cell, stick, kinds):
+    """Pin records for the LEF: signal pins take all li1 of their net; rails and wells as the kit's.
+    Direction and use come from the ports table alone. Without a table (a drawing made for its
+    geometry only) the signal pins have no direction, which the LEF writer refuses."""
+    signal = sorted({p.net for p in stick.pins})
+    fixed = {"VPWR": "power", "VGND": "ground"}
     if stick.kind != "tap":
-        cell.pins["VPB"] = PinShape("VPB", "INOUT", "POWER", list(cell.on("nwell")))
-        cell.pins["VNB"] = PinShape("VNB", "INOUT", "GROUND", [])
+        fixed.update(VPB="nwell", VNB="pwell")
+    if kinds is not None:
+        kinds = check_port_kinds(kinds, stick.cell)
+        _check_ports(cell, stick, signal, fixed, kinds)
+    for net in signal:
+        direction, use = PORT_KINDS[kinds[net]] if kinds is not None else (None, "SIGNAL")
+        cell.pins[net] = PinShape(net, direction, use, [r for r in cell.on("li1") if r.net == net])
+    shapes = {"VPWR": [r for r in cell.on("met1") if r.net == "VPWR"],
+              "VGND": [r for r in cell.on("met1") if r.net == "VGND"],
+              "VPB": list(cell.on("nwell")), "VNB": []}
+    for net, kind in fixed.items():
+        cell.pins[net] = PinShape(net, *PORT_KINDS[kind], shapes[net])
+
+
+def _check_ports(cell, stick, signal, fixed, kinds):
+    """The ports table against the pins drawn: each pin has its entry, and each port a pin."""
+    for port in cell.ports:
+        if port not in kinds:
+            raise DrawError(f"port {port} is missing from the ports table", item=stick.cell)
+    for net in signal:
+        if net not in kinds:
+            raise DrawError(f"pin {net} has no entry in the ports table", item=stick.cell)
+        if PORT_KINDS[kinds[net]][1] != "SIGNAL":
+            raise DrawError(f"pin {net} is a signal pin, but the ports table makes it {kinds[net]}",
+                            item=stick.cell)
+    for net, kind in fixed.items():
+        if kinds.get(net) != kind:
+            raise DrawError(f"port {net} is {kinds.get(net) or 'missing'} in the ports table, "
+                            f"not {kind}", item=stick.cell)
+    for port in kinds:
+        if port not in signal and port not in fixed:
+            raise DrawError(f"port {port} of the ports table has no pin", item=stick.cell)

@@ -1,7 +1,8 @@
 """Row templates (templates/*.toml): every number a cell inherits, checked against the rule table.
 
 A garbled file, a missing or mistyped key, or a number that breaks a rule is a TemplateError naming
-the file and the item; nothing is drawn from a template that fails here.
+the file and the item, and for a number, the value found and the limit with the rule it comes from.
+Nothing is drawn from a template that fails here.
 """
 import tomllib
 from dataclasses import dataclass, field
@@ -107,7 +108,8 @@ class _Reader:
     def band(self, dotted):
         b = Band(self.nm(dotted + ".y0"), self.nm(dotted + ".y1"))
         if b.y1 <= b.y0:
-            raise TemplateError("y1 must lie above y0", path=self.path, item=dotted)
+            raise TemplateError(f"y1 must lie above y0 (y0 {_um(b.y0)}, y1 {_um(b.y1)})",
+                                path=self.path, item=dotted)
         return b
 
     def spans(self, dotted):
@@ -121,7 +123,8 @@ class _Reader:
             except TargeError as exc:
                 raise TemplateError(str(exc), path=self.path, item=f"{dotted}[{i}]") from None
             if b.y1 <= b.y0:
-                raise TemplateError("y1 must lie above y0", path=self.path, item=f"{dotted}[{i}]")
+                raise TemplateError(f"y1 must lie above y0 (y0 {_um(b.y0)}, y1 {_um(b.y1)})",
+                                    path=self.path, item=f"{dotted}[{i}]")
             out.append(b)
         return out
 
@@ -172,108 +175,160 @@ def _need(cond, t, item, message):
         raise TemplateError(message, path=t.path, item=item)
 
 
+def _um(value):
+    return f"{value / 1000:.3f} um"
+
+
+def _at_least(t, item, found, rule, what):
+    """found (nm) must reach the rule's value; what holds {} where the value found goes."""
+    limit = nm(rule.value, rule.name)
+    _need(found >= limit, t, item,
+          f"{what.format(_um(found))}, under {_um(limit)} ({rule.rule}, {rule.source})")
+
+
 def check(t, R):
-    """Hold every template number to the rules that bound it (a rule's name is in each message)."""
+    """Hold every template number to the rules that bound it; a message gives the value found, the
+    limit and the rule or key the limit comes from."""
     H = t.height
-    _need(t.pitches * t.pitch == H, t, "height", f"height {H} nm is not pitches x pitch")
+    # Rows stack on the li1 pin grid, so a cell's tracks and pins keep their places in flipped rows.
+    _need(t.pin_y_pitch > 0, t, "pins.y_pitch", f"pin grid pitch {_um(t.pin_y_pitch)} must be positive")
+    _need(t.pitch == t.pin_y_pitch, t, "pitch",
+          f"{_um(t.pitch)} is not the pin grid's y pitch, {_um(t.pin_y_pitch)} (pins.y_pitch)")
+    _need(t.pitches * t.pitch == H, t, "height",
+          f"{_um(H)} is not pitches x pitch, {t.pitches} x {_um(t.pitch)} = {_um(t.pitches * t.pitch)}")
+
     # Cells are whole sites, and rail contacts and pin columns repeat once a site, so that abutted
     # cells line up whatever their widths.
-    _need(t.site_width > 0, t, "site.width", "site width must be positive")
-    _need(t.pin_x_pitch == t.site_width, t, "pins.x_pitch", "the pin columns must repeat once a site")
-    _need(t.mcon_pitch == t.site_width, t, "rails.mcon_pitch", "the rail contacts must repeat once a site")
-    _need(t.rail_met1 >= R.nm("met1.width"), t, "rails.met1_width", f"narrower than {R.cite('met1.width')}")
-    _need(t.rail_li1 >= R.nm("li1.width"), t, "rails.li1_width", f"narrower than {R.cite('li1.width')}")
+    _need(t.site_width > 0, t, "site.width", f"site width {_um(t.site_width)} must be positive")
+    _need(t.pin_x_pitch == t.site_width, t, "pins.x_pitch",
+          f"the pin columns must repeat once a site: {_um(t.pin_x_pitch)} apart, "
+          f"site width {_um(t.site_width)}")
+    _need(t.mcon_pitch == t.site_width, t, "rails.mcon_pitch",
+          f"the rail contacts must repeat once a site: {_um(t.mcon_pitch)} apart, "
+          f"site width {_um(t.site_width)}")
+    _at_least(t, "rails.met1_width", t.rail_met1, R.get("met1.width"), "met1 rail {} wide")
+    _at_least(t, "rails.li1_width", t.rail_li1, R.get("li1.width"), "li1 rail {} wide")
+
+    # Bands and their flipped rows
     N, P = t.bands["N"], t.bands["P"]
-    _need(N.y1 < P.y0, t, "bands", "the N band must lie below the P band")
-    endcap, pspace = R.nm("poly.endcap"), R.nm("poly.space")
-    # Rows are flipped about the rails: a band's poly end caps meet the mirrored row's.
-    _need(2 * (N.y0 - endcap) >= pspace, t, "bands.N.y0",
-          f"gate end caps across a flipped row closer than {R.cite('poly.space')}")
-    _need(2 * (H - P.y1 - endcap) >= pspace, t, "bands.P.y1",
-          f"gate end caps across a flipped row closer than {R.cite('poly.space')}")
-    _need(2 * N.y0 >= R.nm("diff.space"), t, "bands.N.y0", f"diffusion across a flipped row: {R.cite('diff.space')}")
-    _need(2 * (H - P.y1) >= R.nm("diff.space"), t, "bands.P.y1", f"diffusion across a flipped row: {R.cite('diff.space')}")
-    _need(N.height >= R.nm("finger.nfet_min"), t, "bands.N", f"narrower than the nfet floor {R.cite('finger.nfet_min')}")
-    _need(P.height >= R.nm("finger.pfet_min"), t, "bands.P", f"narrower than the pfet floor {R.cite('finger.pfet_min')}")
-    # Wells and implants.
-    _need(P.y0 - t.nwell.y0 >= R.nm("diff.pdiff_nwell_enclosure"), t, "wells.nwell.y0",
-          f"nwell encloses the P band by less than {R.cite('diff.pdiff_nwell_enclosure')}")
-    _need(t.nwell.y1 - P.y1 >= R.nm("diff.pdiff_nwell_enclosure"), t, "wells.nwell.y1",
-          f"nwell encloses the P band by less than {R.cite('diff.pdiff_nwell_enclosure')}")
-    _need(t.nwell.y0 - N.y1 >= R.nm("diff.ndiff_nwell_space"), t, "wells.nwell.y0",
-          f"N band closer to nwell than {R.cite('diff.ndiff_nwell_space')}")
-    _need(t.nwell.height >= R.nm("nwell.width"), t, "wells.nwell", f"narrower than {R.cite('nwell.width')}")
-    enc = R.nm("implant.diff_enclosure")
-    _need(t.nsdm.y0 <= N.y0 - enc and t.nsdm.y1 >= N.y1 + enc, t, "wells.nsdm",
-          f"nsdm encloses the N band by less than {R.cite('implant.diff_enclosure')}")
-    _need(t.psdm.y0 <= P.y0 - enc and t.psdm.y1 >= P.y1 + enc, t, "wells.psdm",
-          f"psdm encloses the P band by less than {R.cite('implant.diff_enclosure')}")
-    _need(t.nsdm.y1 <= t.psdm.y0, t, "wells", "nsdm and psdm overlap")
+    _need(N.y1 < P.y0, t, "bands",
+          f"the N band must lie below the P band: N ends at {_um(N.y1)}, P starts at {_um(P.y0)}")
+    endcap = R.nm("poly.endcap")
+    _at_least(t, "bands.N.y0", 2 * (N.y0 - endcap), R.get("poly.space"),
+              "gate end caps across a flipped row (bottom) {} apart")
+    _at_least(t, "bands.P.y1", 2 * (H - P.y1 - endcap), R.get("poly.space"),
+              "gate end caps across a flipped row (top) {} apart")
+    _at_least(t, "bands.N.y0", 2 * N.y0, R.get("diff.space"),
+              "diffusion across a flipped row (bottom) {} apart")
+    _at_least(t, "bands.P.y1", 2 * (H - P.y1), R.get("diff.space"),
+              "diffusion across a flipped row (top) {} apart")
+    _at_least(t, "bands.N", N.height, R.get("finger.nfet_min"), "N band {} high, narrower than the nfet floor")
+    _at_least(t, "bands.P", P.height, R.get("finger.pfet_min"), "P band {} high, narrower than the pfet floor")
+
+    # Wells and implants
+    _at_least(t, "wells.nwell.y0", P.y0 - t.nwell.y0, R.get("diff.pdiff_nwell_enclosure"),
+              "nwell reaches {} below the P band")
+    _at_least(t, "wells.nwell.y1", t.nwell.y1 - P.y1, R.get("diff.pdiff_nwell_enclosure"),
+              "nwell reaches {} above the P band")
+    _at_least(t, "wells.nwell.y0", t.nwell.y0 - N.y1, R.get("diff.ndiff_nwell_space"),
+              "N band {} from nwell")
+    _at_least(t, "wells.nwell", t.nwell.height, R.get("nwell.width"), "nwell {} high")
+    implant = R.get("implant.diff_enclosure")
+    _at_least(t, "wells.nsdm", N.y0 - t.nsdm.y0, implant, "nsdm reaches {} below the N band")
+    _at_least(t, "wells.nsdm", t.nsdm.y1 - N.y1, implant, "nsdm reaches {} above the N band")
+    _at_least(t, "wells.psdm", P.y0 - t.psdm.y0, implant, "psdm reaches {} below the P band")
+    _at_least(t, "wells.psdm", t.psdm.y1 - P.y1, implant, "psdm reaches {} above the P band")
+    _need(t.nsdm.y1 <= t.psdm.y0, t, "wells",
+          f"nsdm and psdm overlap: nsdm ends at {_um(t.nsdm.y1)}, psdm starts at {_um(t.psdm.y0)}")
     if t.hvtp is not None:
-        _need(t.hvtp.y1 == H, t, "wells.hvtp.y1", "the hvtp stripe must reach the cell's top edge")
-        _need(t.hvtp.height >= R.nm("hvtp.width"), t, "wells.hvtp", f"narrower than {R.cite('hvtp.width')}")
-        _need(t.hvtp.y0 - P.y1 >= R.nm("hvtp.pfet_space"), t, "wells.hvtp.y0",
-              f"hvtp closer to the P band than {R.cite('hvtp.pfet_space')}")
-    # The channel: the poly contact row and its npc.
+        _need(t.hvtp.y1 == H, t, "wells.hvtp.y1",
+              f"the hvtp stripe must reach the cell's top edge at {_um(H)}, not end at {_um(t.hvtp.y1)}")
+        _at_least(t, "wells.hvtp", t.hvtp.height, R.get("hvtp.width"), "hvtp stripe {} high")
+        _at_least(t, "wells.hvtp.y0", t.hvtp.y0 - P.y1, R.get("hvtp.pfet_space"), "hvtp {} from the P band")
+
+    # The channel: the poly contact row and its npc
     half = R.nm("licon.size") // 2
     con0, con1 = t.polycon_y - half, t.polycon_y + half
-    _need(con0 - N.y1 >= R.nm("licon.polycon_diff_space"), t, "channel.polycon_y",
-          f"poly contact closer to the N band than {R.cite('licon.polycon_diff_space')}")
-    _need(P.y0 - con1 >= R.nm("licon.polycon_pdiff_space"), t, "channel.polycon_y",
-          f"poly contact closer to the P band than {R.cite('licon.polycon_pdiff_space')}")
+    _at_least(t, "channel.polycon_y", con0 - N.y1, R.get("licon.polycon_diff_space"),
+              "poly contact {} from the N band")
+    _at_least(t, "channel.polycon_y", P.y0 - con1, R.get("licon.polycon_pdiff_space"),
+              "poly contact {} from the P band")
     pad = half + R.nm("licon.poly_enclosure_end")
-    _need(t.polycon_y - pad - N.y1 >= R.nm("poly.diff_space") and P.y0 - t.polycon_y - pad >= R.nm("poly.diff_space"),
-          t, "channel.polycon_y", f"poly contact pad closer to a band than {R.cite('poly.diff_space')}")
-    npce = R.nm("licon.npc_polycon_enclosure")
-    _need(t.npc.y0 <= con0 - npce and t.npc.y1 >= con1 + npce, t, "channel.npc",
-          f"npc encloses the poly contact by less than {R.cite('licon.npc_polycon_enclosure')}")
-    _need(t.npc.height >= R.nm("npc.width"), t, "channel.npc", f"narrower than {R.cite('npc.width')}")
+    _at_least(t, "channel.polycon_y", t.polycon_y - pad - N.y1, R.get("poly.diff_space"),
+              "poly contact pad {} from the N band")
+    _at_least(t, "channel.polycon_y", P.y0 - t.polycon_y - pad, R.get("poly.diff_space"),
+              "poly contact pad {} from the P band")
+    _at_least(t, "channel.npc", con0 - t.npc.y0, R.get("licon.npc_polycon_enclosure"),
+              "npc reaches {} below the poly contact")
+    _at_least(t, "channel.npc", t.npc.y1 - con1, R.get("licon.npc_polycon_enclosure"),
+              "npc reaches {} above the poly contact")
+    _at_least(t, "channel.npc", t.npc.height, R.get("npc.width"), "npc {} high")
     dce = R.nm("licon.diff_enclosure_end")
-    _need(t.npc.y0 - (N.y1 - dce) >= R.nm("licon.npc_diffcon_space")
-          and (P.y0 + dce) - t.npc.y1 >= R.nm("licon.npc_diffcon_space"), t, "channel.npc",
-          f"npc closer to a diffusion contact than {R.cite('licon.npc_diffcon_space')}")
-    # Tracks clear the li1 rails.
-    lw, ls = R.nm("li1.width"), R.nm("li1.space")
+    _at_least(t, "channel.npc", t.npc.y0 - (N.y1 - dce), R.get("licon.npc_diffcon_space"),
+              "npc {} from the N diffusion contacts")
+    _at_least(t, "channel.npc", (P.y0 + dce) - t.npc.y1, R.get("licon.npc_diffcon_space"),
+              "npc {} from the P diffusion contacts")
+
+    # Tracks clear the li1 rails
+    lw = R.nm("li1.width")
     for tr in t.tracks.values():
-        _need(tr.band in ("N", "P", "channel"), t, f"tracks.{tr.name}.band", "band must be N, P or channel")
-        _need((tr.y - t.pin_y0) % t.pin_y_pitch == 0, t, f"tracks.{tr.name}.y", "not on the pin grid")
-        _need(tr.y - lw // 2 - t.rail_li1 // 2 >= ls and H - t.rail_li1 // 2 - (tr.y + lw // 2) >= ls,
-              t, f"tracks.{tr.name}.y", f"li1 on this track is closer to a rail than {R.cite('li1.space')}")
-    # Inner rails: met2, inside the cell, apart.
-    ys = []
+        item = f"tracks.{tr.name}"
+        _need(tr.band in ("N", "P", "channel"), t, f"{item}.band",
+              f"band must be N, P or channel, not '{tr.band}'")
+        _need((tr.y - t.pin_y0) % t.pin_y_pitch == 0, t, f"{item}.y",
+              f"{_um(tr.y)} is not on the pin grid ({_um(t.pin_y0)} + k x {_um(t.pin_y_pitch)})")
+        _at_least(t, f"{item}.y", tr.y - lw // 2 - t.rail_li1 // 2, R.get("li1.space"),
+                  "li1 on this track {} from the VGND rail")
+        _at_least(t, f"{item}.y", H - t.rail_li1 // 2 - (tr.y + lw // 2), R.get("li1.space"),
+                  "li1 on this track {} from the VPWR rail")
+
+    # Inner rails: met2, inside the cell, apart
+    spans = []
     for name, (y, w) in t.inner_rails.items():
-        _need(w >= R.nm("met2.width"), t, f"inner_rails.{name}.width", f"narrower than {R.cite('met2.width')}")
-        _need(y - w // 2 > 0 and y + w // 2 < H, t, f"inner_rails.{name}.y", "outside the cell")
-        ys.append((y - w // 2, y + w // 2, name))
-    ys.sort()
-    for (a0, a1, an), (b0, b1, bn) in zip(ys, ys[1:]):
-        _need(b0 - a1 >= R.nm("met2.space"), t, f"inner_rails.{bn}", f"closer to {an} than {R.cite('met2.space')}")
-    # Taps: inside their implants, clear of nwell (ptap) or inside it (ntap).
-    _need(any(s.y0 <= t.ptap.y0 - enc and s.y1 >= t.ptap.y1 + enc for s in t.tap_psdm), t, "tap.ptap",
-          f"psdm encloses the p-tap by less than {R.cite('implant.diff_enclosure')}")
-    _need(any(s.y0 <= t.ntap.y0 - enc and s.y1 >= t.ntap.y1 + enc for s in t.tap_nsdm), t, "tap.ntap",
-          f"nsdm encloses the n-tap by less than {R.cite('implant.diff_enclosure')}")
-    _need(t.nwell.y0 - t.ptap.y1 >= R.nm("diff.ptap_nwell_space"), t, "tap.ptap",
-          f"p-tap closer to nwell than {R.cite('diff.ptap_nwell_space')}")
-    _need(t.ntap.y0 - t.nwell.y0 >= R.nm("diff.ntap_nwell_enclosure"), t, "tap.ntap",
-          f"nwell encloses the n-tap by less than {R.cite('diff.ntap_nwell_enclosure')}")
-    te = R.nm("licon.tap_enclosure_end")
-    for name, b in (("tap.ptap", t.ptap), ("tap.ntap", t.ntap)):
-        _need(b.height >= R.nm("licon.size") + 2 * te, t, name,
-              f"too short for one contact with {R.cite('licon.tap_enclosure_end')}")
-        _need(b.height * R.nm("licon.size") >= R.um2("implant.tap_area") * 1e6, t, name,
-              f"a tap one contact wide is smaller than {R.cite('implant.tap_area')}")
-    space = R.nm("implant.space")
-    for kind, spans in (("nsdm", t.tap_nsdm), ("psdm", t.tap_psdm)):
-        for i, b in enumerate(spans):
-            _need(b.height >= R.nm("implant.width"), t, f"tap.{kind}[{i}]",
-                  f"narrower than {R.cite('implant.width')}")
-    for kind, spans, logic in (("nsdm", t.tap_nsdm, t.nsdm), ("psdm", t.tap_psdm, t.psdm)):
-        for i, b in enumerate(spans):
-            touching = b.y0 <= logic.y1 and b.y1 >= logic.y0
+        item = f"inner_rails.{name}"
+        _at_least(t, f"{item}.width", w, R.get("met2.width"), "met2 bar {} wide")
+        _need(y - w // 2 > 0, t, f"{item}.y",
+              f"outside the cell: the bar's bottom edge at {_um(y - w // 2)} must lie above {_um(0)}")
+        _need(y + w // 2 < H, t, f"{item}.y",
+              f"outside the cell: the bar's top edge at {_um(y + w // 2)} must lie below {_um(H)}")
+        spans.append((y - w // 2, y + w // 2, name))
+    spans.sort()
+    for (_, a1, a_name), (b0, _, b_name) in zip(spans, spans[1:]):
+        _at_least(t, f"inner_rails.{b_name}", b0 - a1, R.get("met2.space"), f"{{}} from {a_name}")
+
+    # Taps: inside their implants, clear of nwell (ptap) or inside it (ntap)
+    for item, tap, kind, implants in (("tap.ptap", t.ptap, "psdm", t.tap_psdm),
+                                      ("tap.ntap", t.ntap, "nsdm", t.tap_nsdm)):
+        # The span that encloses the tap best is held to the rule, wherever it stands in the list.
+        best = max((min(tap.y0 - s.y0, s.y1 - tap.y1) for s in implants), default=None)
+        _need(best is not None, t, item, f"no tap {kind} span to enclose the tap")
+        _at_least(t, item, best, implant, f"the best tap {kind} span reaches {{}} past it")
+    _at_least(t, "tap.ptap", t.nwell.y0 - t.ptap.y1, R.get("diff.ptap_nwell_space"), "p-tap {} from nwell")
+    _at_least(t, "tap.ntap", t.ntap.y0 - t.nwell.y0, R.get("diff.ntap_nwell_enclosure"),
+              "nwell reaches {} below the n-tap")
+    size, te = R.nm("licon.size"), R.nm("licon.tap_enclosure_end")
+    area = R.get("implant.tap_area")
+    for item, b in (("tap.ptap", t.ptap), ("tap.ntap", t.ntap)):
+        _need(b.height >= size + 2 * te, t, item,
+              f"tap height {_um(b.height)} is too short for one contact, under {_um(size + 2 * te)} "
+              f"({R.get('licon.size').rule} and twice {R.get('licon.tap_enclosure_end').rule}, "
+              f"{R.get('licon.tap_enclosure_end').source})")
+        found = b.height * size / 1e6
+        _need(b.height * size >= area.value * 1e6, t, item,
+              f"a tap one contact wide holds {found:.5f} um^2, under {area.value:.5f} um^2 "
+              f"({area.rule}, {area.source})")
+    for kind, implants in (("nsdm", t.tap_nsdm), ("psdm", t.tap_psdm)):
+        for i, b in enumerate(implants):
+            _at_least(t, f"tap.{kind}[{i}]", b.height, R.get("implant.width"), f"tap {kind} {{}} high")
+    for kind, implants, logic in (("nsdm", t.tap_nsdm, t.nsdm), ("psdm", t.tap_psdm, t.psdm)):
+        for i, b in enumerate(implants):
+            # A tap implant that meets the logic cells' implant merges with it and keeps no space.
+            if b.y0 <= logic.y1 and b.y1 >= logic.y0:
+                continue
             gap = max(b.y0 - logic.y1, logic.y0 - b.y1)
-            _need(touching or gap >= space, t, f"tap.{kind}[{i}]",
-                  f"closer to the logic cells' {kind} across the cell edge than {R.cite('implant.space')}")
-    _need(2 * t.ptap.y0 >= R.nm("diff.space") and 2 * (H - t.ntap.y1) >= R.nm("diff.space"), t, "tap",
-          f"tap diffusion across a flipped row: {R.cite('diff.space')}")
+            _at_least(t, f"tap.{kind}[{i}]", gap, R.get("implant.space"),
+                      f"{{}} from the logic cells' {kind} across the cell edge")
+    _at_least(t, "tap", 2 * t.ptap.y0, R.get("diff.space"), "p-tap diffusion across a flipped row {} apart")
+    _at_least(t, "tap", 2 * (H - t.ntap.y1), R.get("diff.space"),
+              "n-tap diffusion across a flipped row {} apart")
     return t

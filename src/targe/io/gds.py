@@ -5,6 +5,7 @@ from pathlib import Path
 import gdstk
 
 from ..layers import LAYERS, layer
+from .spice import discard, write_error
 
 UNIT, PRECISION = 1e-6, 1e-9   # 1 um user unit, 1 nm database unit
 
@@ -21,13 +22,28 @@ def cell_to_gds(cell):
     return lib
 
 
+def save(lib, path):
+    """lib written to path. gdstk's own error names neither the file nor the reason, so the file is
+    opened here first to get the system's reason."""
+    try:
+        with open(path, "wb"):
+            pass
+        lib.write_gds(str(path))
+    except OSError as exc:
+        raise write_error(exc, path) from None
+
+
 def write(cell, path):
     """Written to a temporary name and renamed: a failed write leaves no GDS that looks good."""
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".part")
-    cell_to_gds(cell).write_gds(str(tmp))
-    os.replace(tmp, path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        save(cell_to_gds(cell), tmp)
+        os.replace(tmp, path)
+    except OSError as exc:
+        discard(tmp)
+        raise write_error(exc, path) from None
 
 
 def read_shapes(path):

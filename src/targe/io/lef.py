@@ -1,4 +1,5 @@
 """LEF abstracts written from the Cell, as the kit writes its hd cells' macros."""
+from ..errors import DrawError
 from ..geom import um
 from .spice import atomic_write
 
@@ -25,6 +26,8 @@ def macro(cell, header=()):
     pinned = set()
     for net in sorted(cell.pins):
         p = cell.pins[net]
+        if p.direction not in ("INPUT", "OUTPUT", "INOUT"):
+            raise DrawError(f"pin {net} has no direction from the cell's ports table", item=cell.name)
         out.append(f"  PIN {net}")
         out.append(f"    DIRECTION {p.direction} ;")
         out.append(f"    USE {p.use} ;")

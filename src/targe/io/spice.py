@@ -182,10 +182,32 @@ def write_cdl(sch, cell_name, path, header, devices=None):
 def atomic_write(path, text):
     """Write to a temporary file beside path and rename it, so no partial file is left as if good."""
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".part")
-    tmp.write_text(text)
-    os.replace(tmp, path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        tmp.write_text(text)
+        os.replace(tmp, path)
+    except OSError as exc:
+        discard(tmp)
+        raise write_error(exc, path) from None
+
+
+def write_error(exc, path):
+    """exc as an OSError naming path; another file that caused it is named in the reason."""
+    reason = exc.strerror or str(exc)
+    if isinstance(exc, FileExistsError) and exc.filename and not Path(exc.filename).is_dir():
+        reason = f"{exc.filename} is a file, not a folder"
+    elif exc.filename and str(exc.filename) != str(path):
+        reason += f" ({exc.filename})"
+    return OSError(exc.errno, reason, str(path))
+
+
+def discard(path):
+    """Remove a temporary file if it is there; a cleanup that fails must not hide the first error."""
+    try:
+        Path(path).unlink(missing_ok=True)
+    except OSError:
+        pass
 
 
 def with_sizes(d, w, nf, model=None):

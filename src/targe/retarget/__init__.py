@@ -2,11 +2,13 @@
 
 retarget() reads only the source record (build/t8/record/NAME.json) and the source schematic
 (cells/NAME.spice); it never calls the cell's draw(), so a cell drawn by any means into that record
-retargets the same way.
+retargets the same way. The schematic is held to the size floors that `targe draw` applies
+(build.check_sizes) before a plan is made, so a device under its floor is refused, never widened.
 """
 from pathlib import Path
 
-from .. import ROOT, rules as _rules, template as _template
+from .. import ROOT, build, rules as _rules, template as _template
+from ..cell import port_kinds
 from ..errors import RecordError
 from ..io import record as _record, spice
 from ..render import render
@@ -35,10 +37,12 @@ def retarget(record_path, target_path, rules_path=None, spec=None):
     if not sch_path.is_absolute():
         sch_path = ROOT / sch_path
     sch = spice.parse(sch_path)
+    build.check_sizes(sch, R)
     _check_record(rec, sch, record_path)
     src_t = _template.load(ROOT / "templates" / f"{rec['template']}.toml", R)
     tgt_t = _template.load(target_path, R)
     devices = make_plan(sch.devices, tgt_t, R, spec)
     stick = remap(rec["stick"], src_t, tgt_t, sch.devices, devices)
-    cell, _ = render(stick, devices, tgt_t, R, ports=sch.ports)
+    cell, _ = render(stick, devices, tgt_t, R, ports=sch.ports,
+                     kinds=port_kinds(rec["cell"], sch_path.with_suffix(".toml")))
     return cell, stick, sch, devices

@@ -58,14 +58,14 @@ def finger_floor(d, rules):
     return rules.nm("finger.nfet_min") if d.type == "n" else rules.nm("finger.pfet_min")
 
 
-def check_finger(d, w, rules):
-    """Rule 1's floor for one finger width (nm): a PlanError naming device and rule below it."""
+def check_finger(d, w, rules, error=PlanError, path=None):
+    """Rule 1's floor for one finger width (nm): an error naming the device, the width and the floor."""
     floor = finger_floor(d, rules)
     if w < floor:
-        kind = "nfet" if d.type == "n" else "pfet"
-        rule = "finger.nfet_min" if d.type == "n" else "finger.pfet_min"
-        raise PlanError(f"a {kind} finger of {w / 1000:.3f} um is under the floor "
-                        f"{floor / 1000:.3f} um ({rules.cite(rule)})", item=d.name)
+        kind = "an nfet" if d.type == "n" else "a pfet"
+        rule = rules.get("finger.nfet_min" if d.type == "n" else "finger.pfet_min")
+        raise error(f"{kind} finger of {w / 1000:.3f} um is under the floor {floor / 1000:.3f} um "
+                    f"({rule.rule}, {rule.source})", path=path, item=d.name)
     return w
 
 

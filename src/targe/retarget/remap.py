@@ -3,6 +3,8 @@
 - Diffusion strips are refolded: a device with another finger count gets its run of gates redrawn
   with that many fingers, the regions between them alternating its two nets; new columns follow
   the run's last column, and columns the run no longer needs are dropped with what stood on them.
+  A column that the other band still uses stays, and a vertical wire to a region removed from it
+  moves to its strip's nearest region of the same net, or is dropped where the net holds without it.
 - Each horizontal wire and pin keeps its band and is given a target track by the left-edge
   algorithm with vertical constraints (a networkx DAG of which wire lies above which in the
   source); where a band has too few tracks, a wire jogs into the channel; where that fails too, a
@@ -13,7 +15,7 @@ import copy
 
 import networkx as nx
 
-from ..draw import Gate, Region
+from ..draw import Gate, Region, VWire
 from ..errors import TargeError
 
 
@@ -48,6 +50,7 @@ def refold(stick, source_devices, target_devices):
         for dev, _, _ in _runs(st):
             seen[dev] = seen.get(dev, 0) + 1
     dropped_cols = set()
+    removed = set()   # (strip, column) of every contacted region the refold takes out
     for st in s.strips:
         if st.kind != "fet":
             continue
@@ -77,6 +80,7 @@ def refold(stick, source_devices, target_devices):
                     keep[-1] = run[-1]
                     gone = run[2 * k_new:-1]
                 dropped_cols |= {it.col for it in gone}
+                removed |= {(st.name, it.col) for it in gone if isinstance(it, Region) and it.contact}
                 st.items[i - 1:j + 2] = keep
             else:
                 extra = []
@@ -108,7 +112,95 @@ def refold(stick, source_devices, target_devices):
         if p.col in gone:
             raise RemapError(f"pin {p.net} stood on column {p.col}, which the refold removes", item=stick.cell)
     s.columns = [c for c in s.columns if c not in gone]
+    _reanchor(s, removed)
     return s.validate()
+
+
+def _reanchor(s, removed):
+    """Vertical wires whose strip end stood on a removed region, where the column itself stays
+    (the other band still uses it). Each moves to the strip's nearest contacted region of its net
+    where its other end stands too, or is dropped where its other end keeps the net without it;
+    otherwise the net would come apart, and a RemapError names it."""
+    contacted = {(st.name, it.col): it.net for st in s.strips for it in st.items
+                 if isinstance(it, Region) and it.contact}
+    kept = []
+    for w in s.vwires:
+        lost = [e for e in w.ends if e.startswith("strip:") and (e[6:], w.col) in removed
+                and (e[6:], w.col) not in contacted]
+        if not lost:
+            kept.append(w)
+            continue
+        strip = lost[0][6:]
+        other = w.ends[1] if w.ends[0] == lost[0] else w.ends[0]
+        carried = _carried(s, w, contacted)
+        if carried:
+            raise RemapError(f"the wire of {w.net} on {w.col} ends on strip {strip}, whose region there the "
+                             f"refold removes, and {carried[0]} of {w.net} rests on it there; moving or "
+                             f"dropping it parts the net", item=s.cell)
+        moves = [col for (name, col), net in contacted.items()
+                 if name == strip and net == w.net and _stands(s, w.net, other, col, contacted)]
+        if len(lost) == 1 and moves:
+            col = min(moves, key=lambda c: (abs(s.index(c) - s.index(w.col)), s.index(c)))
+            moved = VWire(w.net, col, w.ends, w.layer)
+            if not any(_same(moved, x) for x in kept + s.vwires):
+                kept.append(moved)
+            continue
+        if len(lost) == 2 or _joined(s, w, other):
+            continue
+        raise RemapError(f"the wire of {w.net} on {w.col} ends on strip {strip}, whose region there the "
+                         f"refold removes; no other region of {w.net} takes it, and dropping it parts "
+                         f"the net", item=s.cell)
+    s.vwires = kept
+
+
+def _carried(s, w, contacted):
+    """Pins and horizontal wires of the wire's net that may rest on it at its column. The stick holds
+    no y, so a pin counts unless a region of its net stands on the column, and a horizontal wire
+    unless another wire of the net there ends on its track."""
+    ends = {e for x in s.vwires if x is not w and x.net == w.net and x.col == w.col for e in x.ends}
+    region = any(net == w.net and col == w.col for (_, col), net in contacted.items())
+    out = [f"the pin on track {p.track}" for p in s.pins
+           if p.net == w.net and p.col == w.col and not region and f"track:{p.track}" not in ends]
+    out += [f"the wire on track {h.track}" for h in s.hwires
+            if h.net == w.net and _spans(s, h, w.col) and f"track:{h.track}" not in ends]
+    return out
+
+
+def _same(a, b):
+    return (a.net, a.col, a.layer, set(a.ends)) == (b.net, b.col, b.layer, set(b.ends))
+
+
+def _stands(s, net, end, col, contacted):
+    """Whether a wire end of this net has something of its net to land on at a column."""
+    if end == "rail":
+        return True
+    if end.startswith("strip:"):
+        return contacted.get((end[6:], col)) == net
+    if end.startswith("track:"):
+        return any(h.net == net and h.track == end[6:] and _spans(s, h, col) for h in s.hwires)
+    if end == "polycon":
+        return any(p.net == net and p.col == col for p in s.polycons)
+    return False
+
+
+def _spans(s, hwire, col):
+    return s.index(hwire.cols[0]) <= s.index(col) <= s.index(hwire.cols[1])
+
+
+def _joined(s, w, end):
+    """Whether a wire's end keeps its net without the wire: a rail is the net, a region or a track
+    segment needs another wire of the net, and a poly contact its poly link."""
+    others = [x for x in s.vwires if x is not w and x.net == w.net]
+    if end == "rail":
+        return True
+    if end.startswith("strip:"):
+        return any(x.col == w.col and end in x.ends for x in others)
+    if end.startswith("track:"):
+        under = [h for h in s.hwires if h.net == w.net and h.track == end[6:] and _spans(s, h, w.col)]
+        return not under or any(end in x.ends and _spans(s, h, x.col) for h in under for x in others)
+    if end == "polycon":
+        return any(p.net == w.net and w.col in p.cols for p in s.polylinks)
+    return False
 
 
 def _wire_new_region(s, strip, region, run):
