@@ -24,7 +24,7 @@ def _stick_y_first():
     return s
 
 
-@pytest.mark.xfail(strict=True, reason="listed: plan:remap:new_signal_region (docs/review.md R15)")
+@pytest.mark.xfail(strict=True, reason="listed: plan:remap:new_signal_region (design review table, R15)")
 def test_refold_adds_a_signal_region(R):
     t7 = template.load(T7, R)
     narrow = dataclasses.replace(t7, bands=dict(t7.bands, N=template.Band(460, 820)))

@@ -14,9 +14,10 @@ fault of the plan not built yet.
     make          # draw every cell and write its views under build/
     make check    # unit tests, the build, and the sign-off of each library (the test command)
 
-On a fresh machine, `bash .ci/run` does the setting up first: it makes a virtual environment in the
-clone, installs the Python packages of pyproject.toml (numpy, scipy, networkx, gdstk, matplotlib,
-pytest, klayout) and Debian's make and git where missing, then runs `make check` with it.
+On a machine with the EDA tools these two are the whole set-up. Unless TARGE_PYTHON names a Python
+to use, the first target makes a virtual environment in .venv from pyproject.toml (numpy, scipy,
+networkx, gdstk, matplotlib, pytest, klayout) with `python3`, or with the Python that PY3 names.
+`bash .ci/run` adds Debian's make, git and GNU time where missing, then runs `make check`.
 
 ## Tools the project needs
 
@@ -41,7 +42,7 @@ pytest, klayout) and Debian's make and git where missing, then runs `make check`
     benches/          ngspice decks for sign-off's [[bench]] rows
     studies/          sizing and comparison studies with their reports
     reports/          short reports, each naming the run that made it
-    docs/review.md    the design review's findings and what covers each
+    doc/              design_review.rst: every review finding, its severity and what covers it
     tests/            pytest; tests/cases (inputs written here), tests/fixtures (taken from
                       elsewhere), tests/faults (deliberate-bug patches)
 

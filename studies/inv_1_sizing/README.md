@@ -117,7 +117,7 @@ Kit reference in the same bench:
 
 The sweep above was run against a t8 P band of 1.00 um (hd's). The t8 template has since ended its
 P band at 2.16 um, below a full-width hvtp stripe that keeps t8 cells clean beside hd cells in
-flipped rows (docs/review.md, R12), so one pfet finger is now at most 0.675 um. The chosen pfet of
+flipped rows (design review table, R12), so one pfet finger is now at most 0.675 um. The chosen pfet of
 1.00 um in all is therefore drawn as two fingers of 0.50 um (m = 2 in cells/inv_1.spice); the
 schematic simulated here, one 1.00 um device, is the same width. `run.py` reads the bands from
 templates/t8.toml, so a new run marks the single-finger points above 0.675 um as not fitting; it
