@@ -21,7 +21,7 @@ CORE     := $(wildcard src/targe/*.py src/targe/io/*.py) rules/sky130.toml
 RETARGET := $(wildcard src/targe/retarget/*.py) spec/spec.toml templates/t7.toml
 
 
-.PHONY: all t8 t7 check test test-extracted signoff-t8 signoff-t7 signoff reports clean venv
+.PHONY: all t8 t7 check test test-extracted check-retarget signoff-t8 signoff-t7 signoff reports clean venv
 all: t8 t7
 
 venv: $(VENV)
@@ -91,6 +91,10 @@ update-views: all char
 test: | $(VENV)
 	$(PYTHON) -m pytest -q -m "not extracted" tests
 
+# t7's rise/fall and true/complement skew against t8's, from the Liberty just written
+check-retarget: char | $(VENV)
+	$(PYTHON) -m targe.check.retarget
+
 # tests that simulate the netlists `signoff extract` wrote
 test-extracted: char
 	$(PYTHON) -m pytest -q -m extracted tests
@@ -120,7 +124,7 @@ check:
 	 echo "stage install: $$(( $$(date +%s) - t0 )) s (counted in install_and_unit_tests_min)"
 	$(STAGE) install_and_unit_tests_min -- $(MAKE) --no-print-directory test
 	$(STAGE) draw_retarget_views_min -- $(MAKE) --no-print-directory all
-	$(STAGE) extract_and_characterise_min -- $(MAKE) --no-print-directory test-extracted
+	$(STAGE) extract_and_characterise_min -- $(MAKE) --no-print-directory test-extracted check-retarget
 	$(STAGE) signoff_min -- $(MAKE) --no-print-directory signoff
 
 clean:

@@ -1,0 +1,1 @@
+"""Checks that TARGE makes of its own figures, beside the ones sign-off makes."""
