@@ -64,13 +64,13 @@ def area(out=ROOT / "reports" / "area.md"):
         "figures CELL.area_um2. The kit cell's area is the SIZE of its macro in the hd LEF. "
         "Retarget time is one in-process `retarget()` of the t8 record into t7 on this machine.",
         "",
-        "| cell | t8 (um2) | t7 (um2) | t7 / t8 | kit cell | kit (um2) | t8 / kit | retarget (s) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| cell | t8 (um2) | t7 (um2) | t7 / t8 | kit cell | kit (um2) | t8 / kit | t7 / kit | retarget (s) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for name, a8, a7, kit, ak, secs in rows:
         lines.append(f"| {name} | {a8:.4f} | {a7:.4f} | {a7 / a8:.3f} | {kit or '-'} | "
-                     f"{ak:.4f} | {a8 / ak:.3f} | {secs:.3f} |" if ak else
-                     f"| {name} | {a8:.4f} | {a7:.4f} | {a7 / a8:.3f} | - | - | - | {secs:.3f} |")
+                     f"{ak:.4f} | {a8 / ak:.3f} | {a7 / ak:.3f} | {secs:.3f} |" if ak else
+                     f"| {name} | {a8:.4f} | {a7:.4f} | {a7 / a8:.3f} | - | - | - | - | {secs:.3f} |")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     return out
