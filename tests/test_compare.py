@@ -5,7 +5,9 @@ the picks (worst edge, fastest cell) with unequal values in both orders.
 
 The command runs here on netlists written under tmp_path, so the tests need no build: the two TARGE
 cells are the source schematic cells/inv_1.spice under their library names, the kit's cell is its
-subcircuit in the kit's hd SPICE library. Reports and the run folder go to tmp_path too."""
+subcircuit in the kit's hd SPICE library. Reports and the run folder go to tmp_path too. The
+dual-rail row runs alike on the schematic tests/cases/cpl_xor2_1.spice, with its ports and functions
+from tests/cases/cpl_xor2_1.toml."""
 import csv
 import math
 import os
@@ -19,6 +21,8 @@ import pytest
 
 from conftest import ROOT
 from targe import compare
+from targe.char import models
+from targe.compare import deck, measure, report
 from targe.errors import TargeError
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -83,9 +87,9 @@ def second_simulation(tmp, netlist, load, corner=TT):
     unloaded (its own capacitance); the on-current of each of its devices with gate and drain at
     full swing. Netlist .meas statements, one ngspice -b run."""
     vdd = corner["vdd"]
-    ramp = compare.SLEW_PS / 0.6
-    t1, t2 = compare.EDGE_PS, compare.EDGE_PS + compare.WINDOW_PS
-    end = t2 + compare.WINDOW_PS
+    ramp = deck.SLEW_PS / 0.6
+    t1, t2 = deck.EDGE_PS, deck.EDGE_PS + deck.WINDOW_PS
+    end = t2 + deck.WINDOW_PS
     body = subckt(netlist.read_text(), KIT).splitlines()[1:-1]
     devices = []
     for line in body:
@@ -99,7 +103,7 @@ def second_simulation(tmp, netlist, load, corner=TT):
             on += [f"vion{k} dn{k} 0 {vdd}", f"xion{k} dn{k} vg_on 0 0 {model} {params}"]
         else:                 # drain at ground, gate at ground, source and body at vdd
             on += [f"vion{k} dp{k} 0 0", f"xion{k} dp{k} 0 vs_on vs_on {model} {params}"]
-    deck = "\n".join([
+    text = "\n".join([
         "* second simulation of the kit inv_1 (tests/test_compare.py)",
         f".lib {PDK}/sky130A/libs.tech/combined/sky130.lib.spice {corner['process']}",
         f".include {netlist}",
@@ -118,7 +122,7 @@ def second_simulation(tmp, netlist, load, corner=TT):
     folder = tmp / "second"
     folder.mkdir(exist_ok=True)
     shutil.copy(PDK / "sky130A/libs.tech/combined/spinit", folder / ".spiceinit")
-    (folder / "second.spice").write_text(deck)
+    (folder / "second.spice").write_text(text)
     out = subprocess.run(["ngspice", "-b", "second.spice"], cwd=folder, capture_output=True, text=True)
     assert out.returncode == 0, out.stdout[-2000:]
     got = {m.group(1): float(m.group(2)) for m in
@@ -183,7 +187,7 @@ HAND_BAND = (0.8, 1.4)
 
 def hand_delay(vdd, ion, cap):
     t_step = math.log(2) * 0.75 * vdd / ion * cap
-    return math.hypot(t_step, compare.SLEW_PS / 0.6 * 1e-12 / 2)
+    return math.hypot(t_step, deck.SLEW_PS / 0.6 * 1e-12 / 2)
 
 
 def test_delay_against_hand_calculation(tt_run, second):
@@ -274,7 +278,7 @@ def fake_ngspice(tmp_path, body):
 
 
 def test_failed_ngspice_session_fails(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(compare, "NGSPICE", fake_ngspice(tmp_path, "echo 'Error: fake'\nexit 1\n"))
+    monkeypatch.setattr(measure, "NGSPICE", fake_ngspice(tmp_path, "echo 'Error: fake'\nexit 1\n"))
     rc, io = run(tmp_path, capsys)
     assert rc == 1
     assert "compare tt: the ngspice session failed (exit 1)" in io.err
@@ -284,13 +288,13 @@ def test_failed_ngspice_session_fails(tmp_path, capsys, monkeypatch):
 
 
 def test_missing_ngspice_fails(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(compare, "NGSPICE", str(tmp_path / "no" / "ngspice"))
+    monkeypatch.setattr(measure, "NGSPICE", str(tmp_path / "no" / "ngspice"))
     rc, io = run(tmp_path, capsys)
     assert rc == 1 and "is not found" in io.err
 
 
 def test_a_session_that_prints_no_figures_fails(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(compare, "NGSPICE", fake_ngspice(tmp_path, "echo TARGE_DONE\nexit 0\n"))
+    monkeypatch.setattr(measure, "NGSPICE", fake_ngspice(tmp_path, "echo TARGE_DONE\nexit 0\n"))
     rc, io = run(tmp_path, capsys)
     assert rc == 1 and "compare tt: input A of arc 1: input slew_rise: not printed" in io.err
 
@@ -322,7 +326,7 @@ GOOD = "TARGE_FIG c1 delay_fall 7.66111E-11\nTARGE_FIG c1 leak_s0 3.29518E-12\nT
 
 
 def parse(text, rc=0):
-    return compare.parse_log(TT, text, WANT, rc)
+    return measure.parse_log(TT, text, WANT, rc)
 
 
 def test_parse_log_reads_every_figure():
@@ -366,22 +370,22 @@ def figures(**change):
 
 
 def check(**change):
-    compare.check_figures(TT, "targe_t8__inv_1", figures(**change))
+    measure.check_figures(TT, "targe_t8__inv_1", figures(**change))
 
 
 def test_checks_pass_at_their_limits():
     eps = 1e-9
-    check(end_fall=compare.SETTLE * 1.8 - eps)
-    check(end_rise=(1 - compare.SETTLE) * 1.8 + eps)
+    check(end_fall=measure.SETTLE * 1.8 - eps)
+    check(end_rise=(1 - measure.SETTLE) * 1.8 + eps)
     check(leak_s0=1e-18, energy_fall=-5e-15)      # a falling edge's energy may be below zero
-    slew = compare.SLEW_PS * 1e-12
-    for k in (1 - compare.SLEW_TOLERANCE + 1e-9, 1 + compare.SLEW_TOLERANCE - 1e-9):
-        compare.check_input_slew(TT, compare.ARCS[0], "slew_rise", k * slew)
+    slew = deck.SLEW_PS * 1e-12
+    for k in (1 - measure.SLEW_TOLERANCE + 1e-9, 1 + measure.SLEW_TOLERANCE - 1e-9):
+        measure.check_input_slew(TT, compare.ARCS[0], "slew_rise", k * slew)
 
 
 @pytest.mark.parametrize("change, figure", [
-    ({"end_fall": compare.SETTLE * 1.8 + 1e-6}, "end_fall"),
-    ({"end_rise": (1 - compare.SETTLE) * 1.8 - 1e-6}, "end_rise"),
+    ({"end_fall": measure.SETTLE * 1.8 + 1e-6}, "end_fall"),
+    ({"end_rise": (1 - measure.SETTLE) * 1.8 - 1e-6}, "end_rise"),
     ({"leak_s1": 0.0}, "leak_s1"),
     ({"leak_s0": -1e-15}, "leak_s0"),
     ({"delay_rise": -1e-12}, "delay_rise"),
@@ -393,37 +397,37 @@ def test_checks_fail_just_past_their_limits(change, figure):
         check(**change)
 
 
-@pytest.mark.parametrize("k", [1 - compare.SLEW_TOLERANCE - 1e-6, 1 + compare.SLEW_TOLERANCE + 1e-6])
+@pytest.mark.parametrize("k", [1 - measure.SLEW_TOLERANCE - 1e-6, 1 + measure.SLEW_TOLERANCE + 1e-6])
 def test_input_slew_check_fails_just_past_its_limit(k):
     with pytest.raises(TargeError, match=r"compare tt: input A of inv_1: slew_fall: "):
-        compare.check_input_slew(TT, compare.ARCS[0], "slew_fall", k * compare.SLEW_PS * 1e-12)
+        measure.check_input_slew(TT, compare.ARCS[0], "slew_fall", k * deck.SLEW_PS * 1e-12)
 
 
 # -- the picks, unequal values in both orders and a tie -----------------------------------------
 def test_worst_edge_in_both_orders():
-    assert compare.worst_edge({"delay_rise": 2.0, "delay_fall": 1.0}) == ("rise", 2.0)
-    assert compare.worst_edge({"delay_rise": 1.0, "delay_fall": 2.0}) == ("fall", 2.0)
-    assert compare.worst_edge({"delay_rise": 1.5, "delay_fall": 1.5}) == ("rise and fall", 1.5)
+    assert measure.worst_edge({"delay_rise": 2.0, "delay_fall": 1.0}) == ("rise", 2.0)
+    assert measure.worst_edge({"delay_rise": 1.0, "delay_fall": 2.0}) == ("fall", 2.0)
+    assert measure.worst_edge({"delay_rise": 1.5, "delay_fall": 1.5}) == ("rise and fall", 1.5)
 
 
 def cell(name, rise, fall, role="t8"):
-    c = compare.Cell(name, role, Path(name), [])
+    c = deck.Cell(name, role, Path(name), [])
     c.figures = figures(delay_rise=rise, delay_fall=fall)
     return c
 
 
 def test_fastest_in_both_orders_and_on_a_tie():
     a, b = cell("a", 2.0, 1.0), cell("b", 1.0, 3.0)   # worst: a 2.0 (rise), b 3.0 (fall)
-    assert compare.fastest([a, b]) == ["a"]
-    assert compare.fastest([b, a]) == ["a"]
+    assert measure.fastest([a, b]) == ["a"]
+    assert measure.fastest([b, a]) == ["a"]
     c, d = cell("c", 1.0, 3.0), cell("d", 2.0, 1.0)
-    assert compare.fastest([c, d]) == ["d"] and compare.fastest([d, c]) == ["d"]
-    assert compare.fastest([cell("e", 2.0, 1.0), cell("f", 1.0, 2.0)]) == ["e", "f"]
+    assert measure.fastest([c, d]) == ["d"] and measure.fastest([d, c]) == ["d"]
+    assert measure.fastest([cell("e", 2.0, 1.0), cell("f", 1.0, 2.0)]) == ["e", "f"]
 
 
 def result(cells):
     arc = compare.ARCS[0]
-    return compare.Result(TT, 9.2e-15, Path("x.lib"), [(arc, cells, ["A"], {}, True,
+    return report.Result(TT, 9.2e-15, Path("x.lib"), [(arc, cells, ["A"], {}, True,
                                                        {"slew_rise": 5e-11, "slew_fall": 5e-11})],
                           Path("build/extracted"), "abc1234", "ngspice-45", "targe compare tt", Path("run"))
 
@@ -433,7 +437,7 @@ def result(cells):
 def test_report_names_the_fastest_cell_in_both_orders(t8, t7, fast):
     cells = [cell("targe_t8__inv_1", *t8), cell("targe_t7__inv_1", *t7, role="t7"),
              cell(KIT, 110e-12, 60e-12, role="kit")]
-    md = compare.render_md(result(cells))
+    md = report.render_md(result(cells))
     assert f"Fastest by worst delay: {fast}." in md
     assert f"| {fast} | 70.0 | 80.0 | 1.143 | 80.0 (rise) |" in md
 
@@ -448,45 +452,326 @@ def test_report_names_the_fastest_cell_in_both_orders(t8, t7, fast):
     ("A*B+C", ["A", "B", "C"], (False, True, False, True, False, True, True, True)),
 ])
 def test_functions_parse(text, names, table):
-    assert compare.truth_table(text) == (names, table)
+    assert deck.truth_table(text) == (names, table)
 
 
 @pytest.mark.parametrize("text", ["", "A &", "A B", "(A", "A)", "!", "A $ B"])
 def test_garbled_functions_fail(text):
     with pytest.raises(TargeError, match="function"):
-        compare.parse_function(text)
+        deck.parse_function(text)
 
 
 def test_sensitize():
-    assert compare.sensitize("!A", "A") == ({}, True)
-    assert compare.sensitize("A^B", "A") == ({"B": 0}, False)
-    assert compare.sensitize("!(A&B)", "A") == ({"B": 1}, True)
-    assert compare.sensitize("(A0&!S) | (A1&S)", "A1") == ({"A0": 0, "S": 1}, False)
+    assert deck.sensitize("!A", "A") == ({}, True)
+    assert deck.sensitize("A^B", "A") == ({"B": 0}, False)
+    assert deck.sensitize("!(A&B)", "A") == ({"B": 1}, True)
+    assert deck.sensitize("(A0&!S) | (A1&S)", "A1") == ({"A0": 0, "S": 1}, False)
     with pytest.raises(TargeError, match="never follows input A"):
-        compare.sensitize("A | !A", "A")
+        deck.sensitize("A | !A", "A")
     with pytest.raises(TargeError, match="does not use input B"):
-        compare.sensitize("!A", "B")
+        deck.sensitize("!A", "B")
 
 
 def test_table_function_must_match_the_cells(tmp_path, monkeypatch):
     netlists = write_netlists(tmp_path / "extracted")
     with pytest.raises(TargeError, match="differs from the comparison table's 'A'") as exc:
-        compare.plan_arc(compare.Arc("inv_1", KIT, "A", "Y", "A"), netlists, TT)
+        deck.plan_arc(compare.Arc("inv_1", KIT, "A", "Y", "A"), netlists, TT)
     assert "cells/inv_1.toml" in str(exc.value)
     # the kit cell's function is the Liberty's: a table row naming a buffer against the kit's inverter
     cells = tmp_path / "cells"
     shutil.copytree(ROOT / "cells", cells)
     toml = cells / "inv_1.toml"
     toml.write_text(toml.read_text().replace('Y = "!A"', 'Y = "A"'))
-    monkeypatch.setattr(compare, "CELLS_DIR", cells)
+    monkeypatch.setattr(deck, "CELLS_DIR", cells)
     with pytest.raises(TargeError, match=r"the kit's Liberty gives Y = '\(!A\)'"):
-        compare.plan_arc(compare.Arc("inv_1", KIT, "A", "Y", "A"), netlists, TT)
+        deck.plan_arc(compare.Arc("inv_1", KIT, "A", "Y", "A"), netlists, TT)
 
 
 def test_liberty_path_of_each_corner():
     corners = tomllib.loads((ROOT / "signoff/t8.limits.toml").read_text())["corner"]
     for c in corners:
-        corner = compare.read_corner(c["name"])
-        assert compare.liberty_path(corner).is_file(), corner
-    assert compare.liberty_path({"process": "ss", "temp": -40, "vdd": 1.6}).name == \
+        corner = deck.read_corner(c["name"])
+        assert deck.liberty_path(corner).is_file(), corner
+    assert deck.liberty_path({"process": "ss", "temp": -40, "vdd": 1.6}).name == \
         "sky130_fd_sc_hd__ss_n40C_1v60.lib"
+
+
+# dual-rail row
+XOR = "cpl_xor2_1"
+KIT_XOR = "sky130_fd_sc_hd__xor2_1"
+XOR_CELLS = [f"targe_t8__{XOR}", f"targe_t7__{XOR}"]
+
+
+def write_xor_netlists(dest):
+    dest.mkdir(parents=True, exist_ok=True)
+    own = subckt((ROOT / "tests" / "cases" / f"{XOR}.spice").read_text(), XOR)
+    for name in XOR_CELLS:
+        (dest / f"{name}.spice").write_text(own.replace(f".subckt {XOR} ", f".subckt {name} ", 1))
+    (dest / f"{KIT_XOR}.spice").write_text(subckt(KIT_SPICE.read_text(), KIT_XOR))
+    return dest
+
+
+def xor_table(patch, tmp):
+    """The comparison table holding the dual-rail row alone, with the test's cell description."""
+    cells = tmp / "cells"
+    cells.mkdir(exist_ok=True)
+    shutil.copy(ROOT / "tests" / "cases" / f"{XOR}.toml", cells)
+    patch.setattr(compare, "ARCS", (compare.CPL_XOR2_1,))
+    patch.setattr(deck, "CELLS_DIR", cells)
+    return write_xor_netlists(tmp / "extracted")
+
+
+@pytest.fixture(scope="module")
+def xor_run(tmp_path_factory):
+    tmp = tmp_path_factory.mktemp("compare_xor")
+    with pytest.MonkeyPatch.context() as patch:
+        netlists = xor_table(patch, tmp)
+        rc = compare.main(["tt", "--extracted", str(netlists), "--run", str(tmp / "run"),
+                           "--out", str(tmp / "reports")])
+    assert rc == 0
+    lines, figs = read_csv(tmp / "reports" / "compare_tt.csv")
+    return tmp, netlists, lines, figs
+
+
+def second_xor_simulation(tmp, netlists, load, corner=TT):
+    """The dual-rail cell and the kit's xor2_1 in a deck of their own: A_N is a PWL source of its
+    own, mirroring A's points; B is held at 0 and B_N at vdd; every output carries `load`."""
+    vdd = corner["vdd"]
+    ramp = deck.SLEW_PS / 0.6
+    t1, t2 = deck.EDGE_PS, deck.EDGE_PS + deck.WINDOW_PS
+    end = t2 + deck.WINDOW_PS
+    own = XOR_CELLS[0]
+    half = vdd / 2
+    text = "\n".join([
+        "* second simulation of the dual-rail xor (tests/test_compare.py)",
+        f".include {models.deck(corner['process'], ROOT / 'build')}",
+        f".include {netlists / (own + '.spice')}",
+        f".include {netlists / (KIT_XOR + '.spice')}",
+        f".temp {corner['temp']}",
+        f"va a 0 pwl(0 0 {t1}p 0 {t1 + ramp}p {vdd} {t2}p {vdd} {t2 + ramp}p 0)",
+        f"van a_n 0 pwl(0 {vdd} {t1}p {vdd} {t1 + ramp}p 0 {t2}p 0 {t2 + ramp}p {vdd})",
+        "vb b 0 0", f"vbn b_n 0 {vdd}",
+        f"vown vown 0 {vdd}", f"xown a a_n b b_n 0 0 vown vown x x_n {own}",
+        f"cx x 0 {load}", f"cxn x_n 0 {load}",
+        f"vkit vkit 0 {vdd}", f"xkit a b 0 0 vkit vkit kx {KIT_XOR}", f"ckx kx 0 {load}",
+        f".tran 1p {end}p 0 1p",
+        f".meas tran x_rise trig v(a) val={half} rise=1 targ v(x) val={half} rise=1",
+        f".meas tran x_fall trig v(a) val={half} fall=1 targ v(x) val={half} fall=1",
+        f".meas tran xn_fall trig v(a) val={half} rise=1 targ v(x_n) val={half} fall=1",
+        f".meas tran xn_rise trig v(a) val={half} fall=1 targ v(x_n) val={half} rise=1",
+        f".meas tran kit_rise trig v(a) val={half} rise=1 targ v(kx) val={half} rise=1",
+        f".meas tran kit_fall trig v(a) val={half} fall=1 targ v(kx) val={half} fall=1",
+        ".control", "set num_threads=1", ".endc", ".end", ""])
+    folder = tmp / "second_xor"
+    folder.mkdir(exist_ok=True)
+    spinit = (PDK / "sky130A/libs.tech/combined/spinit").read_text()
+    (folder / ".spiceinit").write_text(spinit + "set num_threads=1\n")
+    (folder / "second.spice").write_text(text)
+    out = subprocess.run(["ngspice", "-b", "second.spice"], cwd=folder, capture_output=True, text=True)
+    assert out.returncode == 0, out.stdout[-2000:]
+    got = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+)\s+=\s+(\S+)", out.stdout, re.M)}
+    keys = ["x_rise", "x_fall", "xn_rise", "xn_fall", "kit_rise", "kit_fall"]
+    assert all(k in got for k in keys), (keys, out.stdout[-2000:])
+    return {k: got[k] * 1e12 for k in keys}
+
+
+def test_xor_against_second_simulation(xor_run):
+    # X's delays, X_N's and the skew of the event that makes X rise, within 1 %. The test cell's
+    # halves are sized apart, so a swapped edge or a swapped output misses by 3 % or more.
+    tmp, netlists, _, figs = xor_run
+    sim = second_xor_simulation(tmp, netlists, fig(figs, "load", "capacitance") * 1e-15)
+    own = XOR_CELLS[0]
+    got = {"x_rise": fig(figs, own, "delay_rise"), "x_fall": fig(figs, own, "delay_fall"),
+           "xn_rise": fig(figs, own, "delay_rise[X_N]"), "xn_fall": fig(figs, own, "delay_fall[X_N]"),
+           "kit_rise": fig(figs, KIT_XOR, "delay_rise"), "kit_fall": fig(figs, KIT_XOR, "delay_fall")}
+    for key, value in got.items():
+        assert close(value, sim[key], 0.01), (key, value, sim[key])
+    skew = fig(figs, own, "skew[X rise]")
+    assert close(skew, sim["x_rise"] - sim["xn_fall"], 0.01), (skew, sim)
+
+    swapped = {"x_rise": ("x_fall", "xn_rise"), "x_fall": ("x_rise", "xn_fall"),
+               "xn_rise": ("xn_fall", "x_rise"), "xn_fall": ("xn_rise", "x_fall")}
+    for key, wrong in swapped.items():
+        for other in wrong:
+            assert not close(got[key], sim[other], 0.01), (key, other)
+    for wrong in (sim["x_fall"] - sim["xn_rise"], sim["xn_fall"] - sim["x_rise"]):
+        assert not close(skew, wrong, 0.01), (skew, wrong)
+
+
+def test_xor_reports_both_outputs_and_skew(xor_run):
+    tmp, _, _, figs = xor_run
+    md = (tmp / "reports" / "compare_tt.md").read_text()
+    assert "## cpl_xor2_1 against sky130_fd_sc_hd__xor2_1: A -> X, X = A^B" in md
+    assert "side inputs: B=0." in md and "pairs A with A_N, B with B_N" in md
+    assert "True/complement skew" in md and "limit 10%" in md
+    for cell in XOR_CELLS:
+        for edge, other in (("rise", "fall"), ("fall", "rise")):
+            true, complement = fig(figs, cell, f"delay_{edge}"), fig(figs, cell, f"delay_{other}[X_N]")
+            skew = fig(figs, cell, f"skew[X {edge}]")
+            assert close(skew, true - complement, 1e-3)
+            assert close(fig(figs, cell, f"skew_share[X {edge}]"), abs(skew) / ((true + complement) / 2), 1e-3)
+        for name in ("rise_over_fall", "rise_over_fall[X_N]"):
+            suffix = name[len("rise_over_fall"):]
+            assert close(fig(figs, cell, name), fig(figs, cell, "delay_rise" + suffix) /
+                         fig(figs, cell, "delay_fall" + suffix), 1e-4)
+        shares = {e: fig(figs, cell, f"skew_share[X {e}]") for e in ("rise", "fall")}
+        worst = max(shares, key=shares.get)
+        assert figs[(cell, "worst_skew_edge")]["value"] == f"X {worst}"
+        assert close(fig(figs, cell, "worst_skew_share"), shares[worst], 1e-6)
+        assert re.search(rf"\| {cell} \| -?[\d.]+ \| [\d.]+% \| -?[\d.]+ \| [\d.]+% \| [\d.]+% \(X {worst}\) \| "
+                         r"(yes|no) \|", md), cell
+        assert "A=1 B=1" in md and math.isfinite(fig(figs, cell, "leakage[A=1 B=1]"))
+    assert (KIT_XOR, "delay_rise[X_N]") not in figs and (KIT_XOR, "skew[X rise]") not in figs
+
+
+def test_xor_at_ss(tmp_path, capsys, monkeypatch):
+    netlists = xor_table(monkeypatch, tmp_path)
+    rc, io = run(tmp_path, capsys, corner="ss", netlists=netlists)
+    assert rc == 0, io.err
+    _, figs = read_csv(tmp_path / "reports" / "compare_ss.csv")
+    for cell in XOR_CELLS:
+        for name in ("delay_fall[X_N]", "delay_rise[X_N]", "skew[X rise]", "skew[X fall]", "worst_skew_share"):
+            assert math.isfinite(fig(figs, cell, name)), (cell, name)
+
+
+def replay(tmp_path, saved, edit):
+    """A stand-in ngspice that prints a saved session log through a sed edit."""
+    return fake_ngspice(tmp_path, f"sed -e '{edit}' '{saved}'\nexit 0\n")
+
+
+@pytest.mark.parametrize("edit, words", [
+    ("/^TARGE_FIG c1 delay_fall_x_n /d", "compare tt: targe_t8__cpl_xor2_1: delay_fall_x_n: not printed"),
+    ("s/^\\(TARGE_FIG c2 delay_rise_x_n\\) .*/\\1 1.2.3E-10/",
+     "compare tt: targe_t7__cpl_xor2_1: delay_rise_x_n: '1.2.3E-10' does not parse"),
+    ("1i Error: measure  c1_delay_fall_x_n  trig(TRIG) : out of interval",
+     "compare tt: targe_t8__cpl_xor2_1: delay_fall_x_n: the measurement failed"),
+])
+def test_xor_log_faults_fail_naming_corner_cell_and_figure(xor_run, tmp_path, capsys, monkeypatch, edit, words):
+    saved = xor_run[0] / "run" / "tt" / "compare.log"
+    netlists = xor_table(monkeypatch, tmp_path)
+    monkeypatch.setattr(measure, "NGSPICE", replay(tmp_path, saved, edit))
+    rc, io = run(tmp_path, capsys, netlists=netlists)
+    assert rc == 1 and words in io.err, io.err
+    assert not (tmp_path / "reports").exists()
+
+
+def test_xor_replayed_log_passes(xor_run, tmp_path, capsys, monkeypatch):
+    # the stand-in above, with no edit, gives the reports back: the faults are the edits alone
+    saved = xor_run[0] / "run" / "tt" / "compare.log"
+    netlists = xor_table(monkeypatch, tmp_path)
+    monkeypatch.setattr(measure, "NGSPICE", replay(tmp_path, saved, "s/^$//"))
+    rc, io = run(tmp_path, capsys, netlists=netlists)
+    assert rc == 0, io.err
+
+
+@pytest.mark.parametrize("port, words", [
+    ("A_N", "compare tt: targe_t8__cpl_xor2_1: every figure of A -> X: the netlist has no port A_N, "
+            "the partner rail of A"),
+    ("B_N", "compare tt: targe_t8__cpl_xor2_1: every figure of A -> X: the netlist has no port B_N, "
+            "the partner rail of B"),
+    ("X_N", "compare tt: targe_t8__cpl_xor2_1: X_N's delays and the skew: the netlist has no port X_N"),
+])
+def test_netlist_without_a_partner_fails(tmp_path, capsys, monkeypatch, port, words):
+    netlists = xor_table(monkeypatch, tmp_path)
+    path = netlists / f"{XOR_CELLS[0]}.spice"
+    head, rest = path.read_text().split("\n", 1)
+    assert head.startswith(".subckt ") and f" {port} " in head + " "
+    path.write_text(" ".join(w for w in head.split() if w != port) + "\n" + rest)
+    rc, io = run(tmp_path, capsys, netlists=netlists)
+    assert rc == 1 and words in io.err, io.err
+    assert not (tmp_path / "reports").exists()
+
+
+def test_missing_xor_netlist_fails_naming_it(tmp_path, capsys, monkeypatch):
+    netlists = xor_table(monkeypatch, tmp_path)
+    (netlists / f"{XOR_CELLS[1]}.spice").unlink()
+    rc, io = run(tmp_path, capsys, netlists=netlists)
+    assert rc == 1 and f"{XOR_CELLS[1]}.spice: {XOR_CELLS[1]}: extracted netlist not found" in io.err
+
+
+def xor_spec(**change):
+    spec = tomllib.loads((ROOT / "tests" / "cases" / f"{XOR}.toml").read_text())
+    spec.update(change)
+    return spec
+
+
+def test_partner_rails_from_legal():
+    rails = deck.partner_rails(xor_spec(), {"A", "B"}, "x.toml", XOR)
+    assert rails == {"A": "A_N", "B": "B_N"}
+    spec = xor_spec()
+    assert deck.same_function(spec["function"]["X"], "A^B", rails)
+    assert deck.same_function(spec["function"]["X_N"], "!(A^B)", rails)
+    assert not deck.same_function(spec["function"]["X_N"], "A^B", rails)
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"legal": None}, "no `legal` pairs them"),
+    ({"legal": "(A^A_N) & (A^B_N) & (B^B_N)"}, "gives input A no single partner rail"),
+    ({"legal": "A^B"}, "inputs A_N, B_N are neither in the comparison table's function nor a partner rail"),
+    ({"legal": "(A^A_N) & (B^B_N) & A"}, "refuses A=0 B=0"),
+    ({"legal": "(A^A_N) & (B^B_N) & C"}, "names C, not input ports"),
+])
+def test_partner_rails_refuse_a_bad_legal(change, words):
+    spec = xor_spec(**change)
+    if spec["legal"] is None:
+        del spec["legal"]
+    with pytest.raises(TargeError, match=re.escape(words)):
+        deck.partner_rails(spec, {"A", "B"}, "x.toml", XOR)
+
+
+def test_complement_output_must_be_the_complement(tmp_path, monkeypatch):
+    netlists = xor_table(monkeypatch, tmp_path)
+    toml = tmp_path / "cells" / f"{XOR}.toml"
+    toml.write_text(toml.read_text().replace('X_N = "(A&B)|(A_N&B_N)"', 'X_N = "(A&B_N)|(A_N&B)"'))
+    with pytest.raises(TargeError, match="needs one output that is the complement of X; found none"):
+        deck.plan_arc(compare.CPL_XOR2_1, netlists, TT)
+
+
+def test_complement_checks_fail_naming_the_figure():
+    f = figures(delay_fall_x_n=4e-11, delay_rise_x_n=5e-11, slew_fall_x_n=3e-11, slew_rise_x_n=4e-11,
+                end_fall_x_n=0.0, end_rise_x_n=1.8)
+    measure.check_figures(TT, XOR_CELLS[0], f, "X_N")
+    for change, name in (({"end_fall_x_n": 0.5}, "end_fall_x_n"), ({"end_rise_x_n": 1.0}, "end_rise_x_n"),
+                         ({"delay_rise_x_n": -1e-12}, "delay_rise_x_n")):
+        with pytest.raises(TargeError, match=rf"compare tt: targe_t8__cpl_xor2_1: {name}: "):
+            measure.check_figures(TT, XOR_CELLS[0], {**f, **change}, "X_N")
+
+
+def test_skews_take_each_event_once():
+    # X rises while X_N falls on one input edge, and the reverse on the other
+    f = {"delay_rise": 100.0, "delay_fall": 120.0, "delay_rise_x_n": 123.0, "delay_fall_x_n": 104.0}
+    events = measure.skews(f, "X_N")
+    assert events["rise"] == (-4.0, 4.0 / 102.0)
+    assert events["fall"] == (-3.0, 3.0 / 121.5)
+
+
+def test_worst_skew_in_both_orders_and_on_a_tie():
+    # the pick is by share: the rise event has the larger skew in ps, the fall event the larger share
+    a = {"rise": (-5.0, 0.03), "fall": (4.0, 0.05)}
+    b = {"rise": (4.0, 0.05), "fall": (-5.0, 0.03)}
+    assert measure.worst_skew(a) == ("fall", 4.0, 0.05)
+    assert measure.worst_skew(b) == ("rise", 4.0, 0.05)
+    assert measure.worst_skew({"rise": (2.0, 0.04), "fall": (-2.0, 0.04)}) == ("rise and fall", 2.0, 0.04)
+
+
+def test_inv_1_reports_carry_no_dual_rail_lines(tt_run):
+    tmp, _, lines, _ = tt_run
+    md = (tmp / "reports" / "compare_tt.md").read_text()
+    assert "skew" not in md.lower() and "dual-rail" not in md.lower()
+    assert not any("skew" in line or "[Y_N]" in line for line in lines)
+
+
+@pytest.mark.parametrize("share, verdict", [(measure.SKEW_LIMIT - 1e-4, "yes"), (measure.SKEW_LIMIT + 1e-4, "no")])
+def test_skew_limit_just_inside_and_just_past(share, verdict):
+    d = 100e-12 * (1 - share / 2) / (1 + share / 2)      # X_N's fall delay giving that share
+    f = figures(delay_rise=100e-12, delay_fall=120e-12, leak_s2=1e-12, leak_s3=1e-12,
+                delay_fall_x_n=d, delay_rise_x_n=120e-12, slew_fall_x_n=3e-11, slew_rise_x_n=4e-11)
+    cells = [deck.Cell(name, role, Path(name), [], figures=f, rails={"A": "A_N", "B": "B_N"}, partner="X_N")
+             for name, role in zip(XOR_CELLS, ("t8", "t7"))]
+    cells.append(deck.Cell(KIT_XOR, "kit", Path(KIT_XOR), [], figures=figures(leak_s2=1e-12, leak_s3=1e-12)))
+    res = report.Result(TT, 9.2e-15, Path("x.lib"), [(compare.CPL_XOR2_1, cells, ["A", "B"], {"B": 0}, False,
+                                                     {"slew_rise": 5e-11, "slew_fall": 5e-11})],
+                        Path("build/extracted"), "abc1234", "ngspice-45", "targe compare tt", Path("run"))
+    md = report.render_md(res)
+    assert f"| {share:.1%} (X rise) | {verdict} |" in md, md
+    assert f"worst_skew_share,{share:.6g}," in report.render_csv(res)

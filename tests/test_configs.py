@@ -32,3 +32,11 @@ def test_every_cell_has_its_description_and_the_same_settings(key):
 def test_both_libraries_hold_the_same_cells():
     short = [sorted(c.split("__", 1)[1] for c in config(k)["library"]["cells"]) for k in ("t8", "t7")]
     assert short[0] == short[1]
+
+
+@pytest.mark.parametrize("key", ["t8", "t7"])
+def test_the_skew_rows_hold_the_specifications_share(key):
+    share = tomllib.loads((ROOT / "spec" / "spec.toml").read_text())["dual_rail"]["skew_share"]
+    rows = [r for r in config(key).get("spec", []) if r["figure"].endswith(".skew_pct")]
+    for r in rows:
+        assert r["max"] == pytest.approx(share * 100), r

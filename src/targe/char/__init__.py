@@ -3,7 +3,7 @@ measurements read back, and the results that the Liberty writer (liberty.py) tur
 
     models.py    the per-corner model deck, build/models/PROCESS.spice, from the kit's files
     library.py   the library's cells, corners and files, read from its sign-off configuration
-    logic.py     a cell's function (cells/NAME.toml): arcs, senses, side states, the slowest pick
+    logic.py     a cell's function (cells/NAME.toml): pairs, arcs, senses, side states, the slowest pick
     grid.py      the index grid (spec/spec.toml [char]) and the points added where a table bends
     deck.py      the ngspice decks: one session per job, grid points and searches in its .control
     ngspice.py   one ngspice run in its own folder; a failure or an unparsed line is a CharError

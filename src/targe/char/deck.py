@@ -4,7 +4,9 @@ source on every supply and input and a capacitor on every output, and a .control
 grid points.
 
 Input waveform: a straight ramp whose 20-80 % time is the index slew, so it runs from rail to rail
-in slew / 0.6; the input starts low, rises at T0 and falls after the outputs have settled. Delays
+in slew / 0.6; the input starts low, rises at T0 and falls after the outputs have settled. The other
+rail of a dual-rail pair takes the same ramp the other way (high, falling at T0), so both rails cross
+50 % at the same time and the pair is legal throughout. Delays
 are taken from 50 % of the input to 50 % of each output, slews from 20 % to 80 % of the output (the
 thresholds the Liberty header states). Each printed line is "POINT tag k name=value ...".
 """
@@ -97,9 +99,9 @@ def keys(k, output):
     return {x: f"{x}{k}_{output}" for x in ("d", "s", "ya", "yb")}
 
 
-def _edge_meas(k, inp, outputs, supplies, start, end):
+def _edge_meas(k, inp, outputs, supplies, start, end, partner=None):
     """Measurements of one input edge (k = 1 rising input, 2 falling) in the window start..end, for
-    each (output, its direction on this edge)."""
+    each (output, its direction on this edge); with a partner, the charge into its source too."""
     in_dir = "rise" if k == 1 else "fall"
     m, names = [], []
     for out, out_dir in outputs:
@@ -113,8 +115,12 @@ def _edge_meas(k, inp, outputs, supplies, start, end):
               f"meas tran {n['yb']} find v({out}) at=$&{end}"]
         names += list(n.values())
     m.append(f"meas tran qin{k} integ i(Vin_{inp}) from=$&{start} to=$&{end}")
+    names.append(f"qin{k}")
+    if partner:
+        m.append(f"meas tran qbar{k} integ i(Vin_{partner}) from=$&{start} to=$&{end}")
+        names.append(f"qbar{k}")
     m += [f"meas tran q{k}_{p.lower()} integ i(Vsup_{p}) from=$&{start} to=$&{end}" for p in supplies]
-    return m, names + [f"qin{k}"] + [f"q{k}_{p.lower()}" for p in supplies]
+    return m, names + [f"q{k}_{p.lower()}" for p in supplies]
 
 
 def _control_head(b):
@@ -127,11 +133,15 @@ def _control_head(b):
 
 
 def _levels(b, state, switching):
-    """alterparam lines that hold each input at its state's level, the switching one low then high."""
+    """alterparam lines that hold each input at its state's level, the switching one low then high
+    and its partner, if it has one, high then low."""
     out = []
+    partner = b.spec.partner(switching)
     for p in b.spec.inputs:
         if p == switching:
             out += [f"alterparam l0_{p} = 0", f"alterparam l1_{p} = {_num(b.corner.vdd)}"]
+        elif p == partner:
+            out += [f"alterparam l0_{p} = {_num(b.corner.vdd)}", f"alterparam l1_{p} = 0"]
         else:
             lv = _num(b.corner.vdd if state.get(p, 0) else 0.0)
             out += [f"alterparam l0_{p} = {lv}", f"alterparam l1_{p} = {lv}"]
@@ -153,18 +163,21 @@ class Section:
 
 def transient(b, tag, related, outputs, state, points, s):
     """For each (slew ns, load pF) of points, one transient with the related input rising then
-    falling, every output loaded alike, the other inputs held at state. outputs: [(output, (its
-    direction on the rising input, on the falling input))], each measured in the one transient."""
+    falling (its partner falling then rising), every output loaded alike, the other inputs held at
+    state. outputs: [(output, (its direction on the rising input, on the falling input))], each
+    measured in the one transient."""
     sup = energy_supplies(b)
+    partner = b.spec.partner(related)
     ramps, tws, tmaxs = zip(*(window(s, sl, ld) for sl, ld in points))
     head = [_vectors(f"{tag}_slew", [sl * 1e-9 for sl, _ in points]),
             _vectors(f"{tag}_load", [ld * 1e-12 for _, ld in points]),
             _vectors(f"{tag}_tw", tws), _vectors(f"{tag}_tmax", tmaxs)]
-    m1, k1 = _edge_meas(1, related, [(y, d[0]) for y, d in outputs], sup, "w1a", "w1b")
-    m2, k2 = _edge_meas(2, related, [(y, d[1]) for y, d in outputs], sup, "w2a", "w2b")
+    m1, k1 = _edge_meas(1, related, [(y, d[0]) for y, d in outputs], sup, "w1a", "w1b", partner)
+    m2, k2 = _edge_meas(2, related, [(y, d[1]) for y, d in outputs], sup, "w2a", "w2b", partner)
     names = k1 + k2
     body = _levels(b, state, related)
-    body += [f"* {tag}: {related} -> {' '.join(y for y, _ in outputs)}", "let k = 0",
+    moving = f"{related} and {partner} against it" if partner else related
+    body += [f"* {tag}: {moving} -> {' '.join(y for y, _ in outputs)}", "let k = 0",
              f"while k < {len(points)}",
              "  setplot const",
              f"  let sl = {tag}_slew[k]", f"  let ld = {tag}_load[k]", f"  let w = {tag}_tw[k]",

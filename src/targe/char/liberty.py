@@ -7,6 +7,10 @@ macro's SIZE in its LEF. A result that is garbled in any way (a missing part, a 
 shape, a number that is not finite, an index that does not increase, a sense that does not fit the
 function) fails the writer, which then writes nothing.
 
+An arc whose sense depends on the side inputs is written as one timing group (and one internal_power
+group) for each sense, as the kit writes its xor2, each with a `when` over the side pins and the
+same condition as sdf_cond in the Verilog form that the specify block's `if` uses.
+
 read() parses a Liberty file into groups, for the Verilog writer and the tests.
 """
 import math
@@ -123,6 +127,13 @@ def _check_cell(name, cell, areas):
             raise _bad(str(exc), name) from None
         if not logic.names(trees[y]) <= set(inputs):
             raise _bad(f"function of {y} names pins that are not inputs", name)
+    pairs = cell.get("pairs", {})
+    if not isinstance(pairs, dict):
+        raise _bad(f"pairs {pairs!r} is not a table", name)
+    for true, comp in pairs.items():
+        if true not in inputs or comp != f"{true}_N" or comp not in inputs:
+            raise _bad(f"pair {true}, {comp} is not two inputs P and P_N", name)
+    spec = logic.CellSpec(name, cell.get("kind", ""), dict(ports), trees, pairs=dict(pairs))
     leak = cell["leakage"]
     if not isinstance(leak, list) or not leak:
         raise _bad("no leakage state", name)
@@ -134,8 +145,9 @@ def _check_cell(name, cell, areas):
         if x["when"] in whens:
             raise _bad(f"leakage when '{x['when']}' is given twice", name)
         whens.add(x["when"])
-    if len(leak) != 2 ** len(inputs):
-        raise _bad(f"{len(leak)} leakage states for {len(inputs)} inputs", name)
+    legal = {logic.when(st) for st in spec.states()}
+    if whens != legal:
+        raise _bad(f"leakage states {sorted(whens)} are not the legal input states {sorted(legal)}", name)
     pins = cell["pins"]
     if not isinstance(pins, dict) or sorted(pins) != sorted(inputs):
         raise _bad(f"pin capacitances of {sorted(pins) if isinstance(pins, dict) else pins!r}, not of the inputs "
@@ -148,45 +160,38 @@ def _check_cell(name, cell, areas):
     arcs = cell["arcs"]
     if not isinstance(arcs, list):
         raise _bad("arcs is not a list", name)
+    expected = {(x.related, x.output, x.when): x.sense for x in spec.arcs()}
     seen = set()
     for a in arcs:
         if not isinstance(a, dict):
             raise _bad("an arc is not a table", name)
-        rel, out = a.get("related"), a.get("output")
+        rel, out, when = a.get("related"), a.get("output"), a.get("when", "")
         if rel not in inputs or out not in outputs:
             raise _bad(f"arc {rel} -> {out} is not from an input to an output", name)
-        if (rel, out) in seen:
-            raise _bad(f"arc {rel} -> {out} is given twice", name)
-        seen.add((rel, out))
+        what = f"arc {rel} -> {out}" + (f" when {when}" if when else "")
+        if (rel, out, when) in seen:
+            raise _bad(f"{what} is given twice", name)
+        seen.add((rel, out, when))
         if a.get("sense") not in SENSES:
-            raise _bad(f"arc {rel} -> {out}: sense {a.get('sense')!r}", name)
-        want = _sense(trees[out], rel, inputs)
+            raise _bad(f"{what}: sense {a.get('sense')!r}", name)
+        if (rel, out, when) not in expected:
+            raise _bad(f"{what} is not an arc of the function", name)
+        want = expected[(rel, out, when)]
         if a["sense"] != want:
-            raise _bad(f"arc {rel} -> {out} is {a['sense']}, but the function makes it {want}", name)
-        n1 = len(_index(a.get("index_1"), f"arc {rel} -> {out} index_1", name))
-        n2 = len(_index(a.get("index_2"), f"arc {rel} -> {out} index_2", name))
+            raise _bad(f"{what} is {a['sense']}, but the function makes it {want}", name)
+        n1 = len(_index(a.get("index_1"), f"{what} index_1", name))
+        n2 = len(_index(a.get("index_2"), f"{what} index_2", name))
         for t in TABLES:
-            _table(a.get(t), n1, n2, f"{rel} -> {out} {t}", name, positive=t.endswith("transition"))
+            _table(a.get(t), n1, n2, f"{what} {t}", name, positive=t.endswith("transition"))
         for t in POWERS:
-            _table(a.get(t), n1, n2, f"{rel} -> {out} {t}", name)
-    for y, t in trees.items():
-        for p in sorted(logic.names(t)):
-            if (p, y) not in seen and _sense(t, p, inputs) is not None:
-                raise _bad(f"no arc {p} -> {y}, which the function has", name)
+            _table(a.get(t), n1, n2, f"{what} {t}", name)
+    for rel, out, when in sorted(set(expected) - seen):
+        raise _bad(f"no arc {rel} -> {out}{' when ' + when if when else ''}, which the function has", name)
 
 
-def _sense(tree, pin, inputs):
-    """The sense of pin in the function over all side states: None if it never matters."""
-    side = [p for p in inputs if p != pin]
-    senses = set()
-    for bits in range(2 ** len(side)):
-        st = {p: (bits >> i) & 1 for i, p in enumerate(side)}
-        lo, hi = logic.evaluate(tree, {**st, pin: 0}), logic.evaluate(tree, {**st, pin: 1})
-        if lo != hi:
-            senses.add("positive_unate" if hi else "negative_unate")
-    if not senses:
-        return None
-    return senses.pop() if len(senses) == 1 else "non_unate"
+def sdf_cond(when):
+    """A `when` in the Verilog form of the specify block's condition: "~B & B_N"."""
+    return logic.verilog_expression(logic.parse(when))
 
 
 # -- writing ------------------------------------------------------------------------------------------
@@ -304,7 +309,8 @@ def _cell(name, cell, area):
         out += [f'            related_ground_pin : "{ground}";', f'            related_power_pin : "{power}";',
                 f"            rise_capacitance : {_f(rise)};", "        }"]
     for y in sorted(q for q, k in ports.items() if k == "output"):
-        arcs = sorted((a for a in cell["arcs"] if a["output"] == y), key=lambda a: a["related"])
+        arcs = sorted((a for a in cell["arcs"] if a["output"] == y),
+                      key=lambda a: (a["related"], SENSES.index(a["sense"]), a.get("when", "")))
         out += [f'        pin ("{y}") {{', '            direction : "output";',
                 f'            function : "{cell["function"][y]}";']
         for a in arcs:
@@ -313,6 +319,8 @@ def _cell(name, cell, area):
             out += _tbl("fall_power", f"power_outputs_{n1}_{n2}", a["index_1"], a["index_2"], a["fall_power"], " " * 16)
             out.append(f'                related_pin : "{a["related"]}";')
             out += _tbl("rise_power", f"power_outputs_{n1}_{n2}", a["index_1"], a["index_2"], a["rise_power"], " " * 16)
+            if a.get("when"):
+                out.append(f'                when : "{a["when"]}";')
             out.append("            }")
         loads = [x for a in arcs for x in a["index_2"]]
         if loads:
@@ -326,8 +334,12 @@ def _cell(name, cell, area):
                 out += _tbl(t, f"del_1_{n1}_{n2}", a["index_1"], a["index_2"], a[t], " " * 16)
             out.append(f'                related_pin : "{a["related"]}";')
             out += _tbl("rise_transition", f"del_1_{n1}_{n2}", a["index_1"], a["index_2"], a["rise_transition"], " " * 16)
-            out += [f'                timing_sense : "{a["sense"]}";', '                timing_type : "combinational";',
-                    "            }"]
+            if a.get("when"):
+                out.append(f'                sdf_cond : "{sdf_cond(a["when"])}";')
+            out += [f'                timing_sense : "{a["sense"]}";', '                timing_type : "combinational";']
+            if a.get("when"):
+                out.append(f'                when : "{a["when"]}";')
+            out.append("            }")
         out.append("        }")
     out += ["    }", ""]
     return out

@@ -4,6 +4,13 @@ which the input moves the output), and the pick of the slowest side state.
 
 Function syntax, as Liberty writes it: names, 0 and 1, ! or ~ (not), & or * (and), ^ (xor),
 | or + (or), parentheses; not binds tightest, then and, xor, or.
+
+A dual-rail cell names its complementary input pairs in `legal`, a conjunction of (P ^ P_N) terms.
+A pair is driven as one input: P_N is always the complement of P, so only legal states are
+simulated, and the two rails switch together. Each rail still has arcs of its own. P_N's arc is
+P's with the input edge reversed, so its sense is the opposite one and its tables are the same.
+An arc whose sense depends on the side inputs (an xor) is split into one arc for each sense, with
+a `when` condition over the side pins that gives that sense.
 """
 import itertools
 import math
@@ -136,16 +143,40 @@ def when(state):
     return "&".join(p if v else f"!{p}" for p, v in sorted(state.items()))
 
 
+def condition(states):
+    """The `when` of a split arc: the side states that give its sense, each as a product."""
+    if len(states) == 1:
+        return when(states[0])
+    return "|".join(f"({when(st)})" for st in states)
+
+
+SENSES = ("positive_unate", "negative_unate")
+OPPOSITE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+
+
 @dataclass
 class Arc:
     related: str           # the input that moves
     output: str
     sense: str             # positive_unate or negative_unate
     states: list           # side states {input: 0 or 1} under which the related pin moves the output
+    when: str = ""         # for an arc split by sense: the condition over the side pins, else ""
+    source: str = None     # the input whose transient measures the arc (a pair's true rail)
+
+    def __post_init__(self):
+        if self.source is None:
+            self.source = self.related
 
     @property
     def name(self):
-        return f"{self.related}_{self.output}"
+        base = f"{self.related}_{self.output}"
+        return f"{base} when {self.when}" if self.when else base
+
+    def measured(self):
+        """The arc from the source rail that this arc's figures are read from (itself on that rail)."""
+        if self.source == self.related:
+            return self
+        return Arc(self.source, self.output, OPPOSITE[self.sense], self.states, self.when, self.source)
 
 
 @dataclass
@@ -155,6 +186,7 @@ class CellSpec:
     ports: dict            # name -> kind, as cells/NAME.toml has them
     function: dict = field(default_factory=dict)   # output -> tree
     path: Path = None
+    pairs: dict = field(default_factory=dict)      # true rail -> complement, from `legal`
 
     @property
     def inputs(self):
@@ -168,38 +200,67 @@ class CellSpec:
     def supplies(self):
         return {p: k for p, k in self.ports.items() if k in SUPPLY_KINDS}
 
+    @property
+    def drivers(self):
+        """The inputs that are driven on their own: single inputs and each pair's true rail."""
+        return [p for p in self.inputs if p not in self.pairs.values()]
+
+    def partner(self, pin):
+        """The other rail of pin's pair, or None."""
+        for true, comp in self.pairs.items():
+            if pin == true:
+                return comp
+            if pin == comp:
+                return true
+        return None
+
+    def setting(self, state, pin, level):
+        """state with pin at level and its partner, if it has one, at the complement."""
+        out = {**state, pin: level}
+        other = self.partner(pin)
+        if other is not None:
+            out[other] = 1 - level
+        return out
+
+    def _assignments(self, pins):
+        for bits in itertools.product((0, 1), repeat=len(pins)):
+            st = {}
+            for p, v in zip(pins, bits):
+                st = self.setting(st, p, v)
+            yield st
+
     def states(self):
-        """Every input state, as {input: level}, in a fixed order (inputs as listed, 0 first)."""
-        ins = self.inputs
-        return [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
+        """Every legal input state, as {input: level}, in a fixed order (inputs as listed, 0 first)."""
+        return [{p: st[p] for p in self.inputs} for st in self._assignments(self.drivers)]
 
     def arcs(self):
         out = []
         for y in self.outputs:
             f = self.function[y]
-            for a in self.inputs:
-                if a not in names(f):
+            for a in self.drivers:
+                rails = {a, self.pairs.get(a, a)}
+                if not rails & names(f):
                     continue
-                side = [p for p in self.inputs if p != a]
-                states, senses = [], set()
-                for bits in itertools.product((0, 1), repeat=len(side)):
-                    st = dict(zip(side, bits))
-                    lo, hi = evaluate(f, {**st, a: 0}), evaluate(f, {**st, a: 1})
+                side = [p for p in self.drivers if p != a]
+                by_sense = {}
+                for st in self._assignments(side):
+                    lo, hi = evaluate(f, self.setting(st, a, 0)), evaluate(f, self.setting(st, a, 1))
                     if lo != hi:
-                        states.append(st)
-                        senses.add("positive_unate" if hi else "negative_unate")
-                if not states:
-                    continue   # named in the function, yet never moves the output
-                if len(senses) > 1:
-                    raise CharError(f"arc {a} -> {y} is non-unate; its characterisation is not built yet",
-                                    cell=self.name, arc=f"{a}_{y}")
-                out.append(Arc(a, y, senses.pop(), states))
+                        by_sense.setdefault("positive_unate" if hi else "negative_unate", []).append(st)
+                for sense in SENSES:
+                    if sense not in by_sense:
+                        continue
+                    states = by_sense[sense]
+                    cond = condition(states) if len(by_sense) > 1 else ""
+                    out.append(Arc(a, y, sense, states, cond))
+                    if a in self.pairs:
+                        out.append(Arc(self.pairs[a], y, OPPOSITE[sense], states, cond, a))
         return out
 
 
 def load_spec(path):
-    """cells/NAME.toml as a CellSpec; a port of an unknown kind, or a function over names that are
-    not its inputs, is an error naming the file."""
+    """cells/NAME.toml as a CellSpec; a port of an unknown kind, a function over names that are not
+    its inputs, or a `legal` that is not a conjunction of input pairs, is an error naming the file."""
     path = Path(path)
     data = read_toml(path, CharError)
     ports = data.get("ports")
@@ -209,7 +270,7 @@ def load_spec(path):
         if k not in SUPPLY_KINDS and k not in SIGNAL_KINDS:
             raise CharError(f"port {p} is of kind '{k}', which the characteriser does not drive "
                             f"(it knows {', '.join(sorted(SUPPLY_KINDS | SIGNAL_KINDS))})", path=path)
-    for key in ("legal", "precharge", "bias", "levels", "start", "vectors"):
+    for key in ("precharge", "bias", "levels", "start", "vectors"):
         if key in data:
             raise CharError(f"'{key}' cells are not characterised yet", path=path)
     spec = CellSpec(data.get("name", path.stem), data.get("kind", ""), dict(ports), path=path)
@@ -230,7 +291,49 @@ def load_spec(path):
     missing = [y for y in spec.outputs if y not in spec.function]
     if missing:
         raise CharError(f"output(s) {', '.join(missing)} have no function", path=path)
+    if "legal" in data:
+        try:
+            spec.pairs = legal_pairs(data["legal"], spec.inputs)
+        except CharError as exc:
+            raise CharError(str(exc), path=path) from None
     return spec
+
+
+def legal_pairs(text, inputs):
+    """{P: P_N} of a `legal` condition. Only a conjunction of complementary pairs (P ^ P_N) of input
+    ports is supported; anything else is an error."""
+    if not isinstance(text, str):
+        raise CharError(f"legal must be text, not {text!r}")
+    try:
+        tree = parse(text)
+    except CharError as exc:
+        raise CharError(f"legal '{text}': {exc}") from None
+    terms, todo = [], [tree]
+    while todo:
+        t = todo.pop()
+        if t[0] == "and":
+            todo += [t[2], t[1]]
+        else:
+            terms.append(t)
+    pairs, seen = {}, set()
+    for t in terms:
+        if t[0] != "xor" or t[1][0] != "var" or t[2][0] != "var":
+            raise CharError(f"legal '{text}': only terms (P ^ P_N) joined by & are supported")
+        x, y = t[1][1], t[2][1]
+        if y == x + "_N":
+            true, comp = x, y
+        elif x == y + "_N":
+            true, comp = y, x
+        else:
+            raise CharError(f"legal '{text}': {x} and {y} are not a pair P and P_N")
+        for p in (true, comp):
+            if p not in inputs:
+                raise CharError(f"legal '{text}' names {p}, which is not an input port")
+            if p in seen:
+                raise CharError(f"legal '{text}' names {p} twice")
+            seen.add(p)
+        pairs[true] = comp
+    return pairs
 
 
 def pick_slowest(values):

@@ -3,13 +3,16 @@
 A job is (cell, corner, input): one ngspice process at a time, one thread each, in its own folder
 build/char/LIB/CORNER/CELL/JOB/RUN. The jobs of every cell and corner asked for share one pool of
 as many workers as this process may use cores (sched_getaffinity, so that a taskset limit holds).
+A dual-rail pair is one input here, named by its true rail: its job drives both rails and measures
+the true rail's arcs, from which its partner's are written with the input edge reversed.
 
-    static   every input state's operating point (leakage) and each input's charge over one
-             rising and one falling edge at the middle grid point (pin capacitance)
+    static   every legal input state's operating point (leakage) and each input's charge over
+             one rising and one falling edge at the middle grid point (pin capacitance); both
+             rails of a pair are measured in the one transient where the pair switches
     A        every arc from input A, one transient per point measuring each output that it moves:
-             survey  (only with more than one side state) every side state at the middle point and
-                     the grid's four corners; the slowest at the middle is kept for each output
-                     and edge, and must still be the slowest at each corner
+             survey  (only where an arc has more than one side state) every side state at the
+                     middle point and the grid's four corners; the slowest at the middle is kept
+                     for each arc and output edge, and must still be the slowest at each corner
              grid    the kept side states over the cell kind's grid
              refineN the rows and columns added where a delay or slew table bends (grid.py), at
                      most refine_rounds runs of at most refine_most values per axis
@@ -17,7 +20,7 @@ as many workers as this process may use cores (sched_getaffinity, so that a task
 Energies are worked out when every job is done (they need the static job's leakage): from the
 supplies over each edge's window, less each rising output's load C x vdd x its swing, less the
 leakage of the states before and after the 50 % crossing, shared equally among the outputs that
-switch in that transient.
+switch in that transient; both rails of a pair carry the whole of their event.
 """
 import json
 import os
@@ -90,7 +93,7 @@ class Job:
         """The most transients and operating points the job can simulate: a count, never a time."""
         spec = self.bench.spec
         if not self.arcs:
-            return len(spec.states()) + len(spec.inputs)
+            return len(spec.states()) + len(spec.drivers)
         return budget.group_points(self.s, len(self.states()), 2 * len(self.arcs))
 
     def _session(self, folder, name, sections, points_of):
@@ -120,7 +123,7 @@ class Job:
         mid = self.s.middle
         pin_arcs = {}
         arcs = spec.arcs()
-        for p in spec.inputs:
+        for p in spec.drivers:
             a = next((x for x in arcs if x.related == p), None)
             if a is None:
                 raise CharError(f"input {p} moves no output: its capacitance has no bench yet", **self.ident)
@@ -138,23 +141,29 @@ class Job:
         pins = {}
         for p, a in pin_arcs.items():
             v = pts[f"pin{p}"][0]
-            rise, fall = -v["qin1"] / vdd, v["qin2"] / vdd
-            for what, c in (("rising", rise), ("falling", fall)):
-                if not c > 0:
-                    raise CharError(f"the {what} input edge drew {c:.3e} F of charge over swing",
-                                    point=f"{p} at slew {mid[0]:g} ns, load {mid[1]:g} pF", **self.ident)
-            pins[p] = {"rise_capacitance_pf": rise * 1e12, "fall_capacitance_pf": fall * 1e12,
-                       "slew_ns": mid[0], "load_pf": mid[1], "side_state": a.states[0], "output": a.output}
+            # the partner rises on the second edge: its charge is qbar2 rising and qbar1 falling
+            rails = [(p, -v["qin1"], v["qin2"])]
+            if spec.partner(p):
+                rails.append((spec.partner(p), -v["qbar2"], v["qbar1"]))
+            for pin, q_rise, q_fall in rails:
+                rise, fall = q_rise / vdd, q_fall / vdd
+                for what, c in (("rising", rise), ("falling", fall)):
+                    if not c > 0:
+                        raise CharError(f"the {what} input edge drew {c:.3e} F of charge over swing",
+                                        point=f"{pin} at slew {mid[0]:g} ns, load {mid[1]:g} pF", **self.ident)
+                pins[pin] = {"rise_capacitance_pf": rise * 1e12, "fall_capacitance_pf": fall * 1e12,
+                             "slew_ns": mid[0], "load_pf": mid[1], "side_state": a.states[0],
+                             "output": a.output, "switched": p}
         return {"leakage": leak, "pins": pins}
 
     # -- the arcs from one input ------------------------------------------------------------------
     def _input(self, folder):
         s = self.s
         states = self.states()
-        if len(states) > 1:
+        if any(len(a.states) > 1 for a in self.arcs):
             chosen = self._survey(folder, states)
         else:
-            chosen = {(a.name, d): 0 for a in self.arcs for d in ("rise", "fall")}
+            chosen = {(a.name, d): states.index(a.states[0]) for a in self.arcs for d in ("rise", "fall")}
         used = sorted(set(chosen.values()))
         slews, loads = list(s.slews), list(s.loads)
         done = {i: {} for i in used}          # state index -> {(slew, load): values}
@@ -192,7 +201,7 @@ class Job:
             edge_of = _edges(a)
             pick = {d: chosen[(a.name, d)] for d in ("rise", "fall")}
             out[a.name] = {
-                "arc": a.name, "related": a.related, "output": a.output, "sense": a.sense,
+                "arc": a.name, "related": a.related, "output": a.output, "sense": a.sense, "when": a.when,
                 "index_1": slews, "index_2": loads,
                 "state": {d: states[pick[d]] for d in pick},
                 "edge": dict(edge_of),
@@ -262,7 +271,7 @@ def plan(lib, corners, s, cells=None, netlists=None, models=deck.KIT, out="build
             mine = s.for_kind(spec.kind)
             jobs.append(Job(lib, corner, cell, "static", b, mine))
             arcs = spec.arcs()
-            for p in spec.inputs:
+            for p in spec.drivers:
                 group = [a for a in arcs if a.related == p]
                 if group:
                     jobs.append(Job(lib, corner, cell, p, b, mine, group))
@@ -306,11 +315,15 @@ def assemble(lib, corner, jobs, results):
             continue
         st = results[(corner.name, j.cell, "static")]
         spec = j.bench.spec
-        arcs = [_energies(a, results[(corner.name, j.cell, a.related)][a.name], st, j, corner)
-                for a in spec.arcs()]
+        arcs = []
+        for a in spec.arcs():
+            m = a.measured()
+            t = _energies(m, results[(corner.name, j.cell, a.source)][m.name], st, j, corner)
+            arcs.append({**t, "related": a.related, "sense": a.sense})
         cells[j.cell] = {"kind": spec.kind,
                          "ports": spec.ports,
                          "function": {y: logic.liberty_function(t) for y, t in spec.function.items()},
+                         "pairs": dict(spec.pairs),
                          "leakage": [{"when": x["when"], "value_nw": x["value_nw"]} for x in st["leakage"]],
                          "pins": st["pins"], "arcs": arcs}
     return {"library": lib.liberty_name(corner), "template": lib.key,
@@ -322,18 +335,23 @@ def assemble(lib, corner, jobs, results):
 
 
 def _energies(a, r, static, job, corner):
-    """The arc's Liberty tables from its points: delays, slews (ns) and internal energies (pJ)."""
+    """The arc's Liberty tables from its points: delays, slews (ns) and internal energies (pJ).
+    a is the arc as measured, from its source rail."""
     vdd = corner.vdd
     leak = {logic.when(x["state"]): x["value_nw"] * 1e-9 for x in static["leakage"]}
     b = job.bench
+    spec = b.spec
     sup = deck.energy_supplies(b)
-    out = {"related": a.related, "output": a.output, "sense": a.sense,
+    # A pair's switching is one event seen from both rails. OpenSTA takes an output's internal power
+    # as the activity-weighted average of its internal_power groups, not their sum, so each rail's
+    # arcs carry the output's whole share of the event, and the event is counted once.
+    out = {"related": a.related, "output": a.output, "sense": a.sense, "when": a.when,
            "index_1": r["index_1"], "index_2": r["index_2"], "side_state": r["state"]}
     for d in ("rise", "fall"):
         e, st, moved = r["edge"][d], r["state"][d], r["moved"][d]
         name = deck.keys(e, a.output)
-        before = leak[logic.when({**st, a.related: 0 if e == 1 else 1})]
-        after = leak[logic.when({**st, a.related: 1 if e == 1 else 0})]
+        before = leak[logic.when(spec.setting(st, a.related, 0 if e == 1 else 1))]
+        after = leak[logic.when(spec.setting(st, a.related, 1 if e == 1 else 0))]
         delay, slew, energy = [], [], []
         for i, sl in enumerate(r["index_1"]):
             drow, srow, erow = [], [], []

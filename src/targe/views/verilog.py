@@ -2,7 +2,9 @@
 supplies as ports under USE_POWER_PINS (supply1/supply0 otherwise), the function through a buf onto
 the output, and a specify block whose delays come from the typical corner's Liberty: each path's
 (rise, fall) is the cell_rise and cell_fall entry at the middle of the table's index, which a
-comment names. A cell with no signal pins (the tap) is a module of supply ports alone.
+comment names. An arc that the Liberty splits by `when` becomes one conditional path for each of
+its timing groups, `if (sdf_cond)`, so that each side state takes its own delays. A cell with no
+signal pins (the tap) is a module of supply ports alone.
 """
 from pathlib import Path
 
@@ -26,8 +28,9 @@ def _at(index, value, what, cell):
 
 
 def delays(lib_group, cell, middle):
-    """{(related, output): (sense, rise ns, fall ns, note)} from the Liberty's tables of a cell, each
-    the table's entry at middle = (slew ns, load pF), the middle point of spec/spec.toml [char]."""
+    """{(related, output): [(when, sense, rise ns, fall ns, note), ...]} from the Liberty's tables of a
+    cell, one entry for each timing group (when "" for an arc that is not split), each the table's
+    entry at middle = (slew ns, load pF), the middle point of spec/spec.toml [char]."""
     try:
         c = lib_group.one("cell", cell)
     except CharError as exc:
@@ -49,7 +52,12 @@ def delays(lib_group, cell, middle):
             r, f = vals["cell_rise"], vals["cell_fall"]
             note = (f"cell_rise, cell_fall at slew {r[1]:g} ns, load {r[2]:g} pF "
                     f"(index_1[{r[3]}], index_2[{r[4]}]: the middle point of spec/spec.toml [char])")
-            out[(rel, pin.args[0])] = (sense, r[0], f[0], note)
+            when = t.attrs.get("when", "")
+            mine = out.setdefault((rel, pin.args[0]), [])
+            if any(x[0] == when for x in mine):
+                raise VerilogError(f"two timing groups {rel} -> {pin.args[0]}"
+                                   f"{' when ' + when if when else ''}", cell=cell)
+            mine.append((when, sense, r[0], f[0], note))
     return out
 
 
@@ -60,9 +68,12 @@ def module(cell, spec, paths=None, source=None, header=()):
     ports = spec.ports
     sup = sorted((p for p, k in ports.items() if k in POWER_KINDS), key=lambda p: (KIND_ORDER.index(ports[p]), p))
     sig = spec.outputs + spec.inputs
-    want = {(a.related, a.output) for a in spec.arcs()}
-    if set(paths) != want:
-        raise VerilogError(f"the Liberty's arcs {sorted(paths)} are not the function's {sorted(want)}", cell=cell)
+    want = {}
+    for a in spec.arcs():
+        want.setdefault((a.related, a.output), set()).add(a.when)
+    have = {k: {x[0] for x in v} for k, v in paths.items()}
+    if have != want:
+        raise VerilogError(f"the Liberty's arcs {_arcs(have)} are not the function's {_arcs(want)}", cell=cell)
     guard = cell.upper() + "_V"
     out = [f"// {h}" for h in header]
     what = ", ".join(f"{y} = {logic.verilog_expression(t)}" for y, t in spec.function.items()) or "no logic"
@@ -90,12 +101,21 @@ def module(cell, spec, paths=None, source=None, header=()):
                 f"    buf buf{k} ({y}, {y}_out);"]
     if paths:
         out += ["", "    specify", f"        // (rise, fall) in ns, from {source}"]
-        for (rel, y), (sense, r, f, note) in sorted(paths.items()):
-            out += [f"        // {rel} -> {y}: {note}",
-                    f"        ({rel} {SPECIFY_SENSE[sense]} {y}) = ({r:.3f}, {f:.3f});"]
+        for (rel, y), groups in sorted(paths.items()):
+            for when, sense, r, f, note in sorted(groups):
+                path = f"({rel} {SPECIFY_SENSE[sense]} {y}) = ({r:.3f}, {f:.3f});"
+                if when:
+                    out += [f"        // {rel} -> {y} when {when}: {note}",
+                            f"        if ({liberty.sdf_cond(when)}) {path}"]
+                else:
+                    out += [f"        // {rel} -> {y}: {note}", f"        {path}"]
         out.append("    endspecify")
     out += ["endmodule", "`endcelldefine", "", "`default_nettype wire", f"`endif  // {guard}", ""]
     return "\n".join(out)
+
+
+def _arcs(table):
+    return sorted(f"{rel} -> {y}" + (f" when {w}" if w else "") for (rel, y), whens in table.items() for w in whens)
 
 
 def write(lib, out, header, middle=None):
@@ -103,7 +123,7 @@ def write(lib, out, header, middle=None):
     out; returns the paths written."""
     from ..io.spice import atomic_write
     from ..char import grid
-    middle = middle or grid.settings().middle
+    s = grid.settings()
     corner = lib.typical()
     lib_path = lib.liberty_path(out, corner)
     try:
@@ -115,7 +135,7 @@ def write(lib, out, header, middle=None):
     texts = {}
     for cell in lib.cells:
         spec = logic.load_spec(lib.cell_toml(cell))
-        paths = delays(top, cell, middle) if spec.arcs() else {}
+        paths = delays(top, cell, middle or s.for_kind(spec.kind).middle) if spec.arcs() else {}
         texts[cell] = module(cell, spec, paths, f"{lib_path.name}", header)
     written = []
     for cell, text in texts.items():
