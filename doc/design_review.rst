@@ -49,7 +49,8 @@ is unclear or a file left behind.
      - The retarget check passes a listed cell whose measurement did not run.
      - medium
      - A missing figure fails whether the cell is listed or not.
-     - not built: plan:check:retarget
+     - test_retarget_check.py::test_the_pending_list_decides, test_a_missing_liberty_fails_listed_or_not;
+       test_dual_rail.py::test_the_retarget_checks_skew_beside_a_second_simulation
    * - R6
      - A bisection without a bracket returns its window's edge.
      - medium

@@ -583,3 +583,43 @@ def test_verilog_refuses_a_liberty_without_a_when_split(cpl, lib_file):
     paths[("A", "X")] = paths[("A", "X")][:1]
     with pytest.raises(CharError, match="arcs"):
         verilog.module(CELL, cpl["spec"], paths, "x")
+
+
+# -- the retarget check's skew beside a second simulation ------------------------------------------------
+SKEW = """* a second simulation: X and X_N after the pair A rises with B low, and after it falls
+.include {netlist}
+Xdut {ports} {cell}
+Vpwr VPWR 0 1.8
+Vpb VPB 0 1.8
+Vgnd VGND 0 0
+Vnb VNB 0 0
+Vb B 0 0
+Vbn B_N 0 1.8
+Va A 0 PWL(0 0 1n 0 1.016667n 1.8 11n 1.8 11.016667n 0)
+Van A_N 0 PWL(0 1.8 1n 1.8 1.016667n 0 11n 0 11.016667n 1.8)
+Cx X 0 0.1p
+Cxn X_N 0 0.1p
+.tran 0.1p 21n 0 0.5p
+.meas tran x_up trig v(A) val=0.9 rise=1 targ v(X) val=0.9 rise=1
+.meas tran xn_up trig v(A) val=0.9 rise=1 targ v(X_N) val=0.9 fall=1
+.meas tran x_down trig v(A) val=0.9 fall=1 targ v(X) val=0.9 fall=1
+.meas tran xn_down trig v(A) val=0.9 fall=1 targ v(X_N) val=0.9 rise=1
+.end
+"""
+
+
+def test_the_retarget_checks_skew_beside_a_second_simulation(cpl, lib_file, tmp_path):
+    from targe.check import retarget as rc
+    d = tmp_path / "skew"
+    d.mkdir()
+    (d / ".spiceinit").write_text(deck.SPICEINIT)
+    (d / "deck.sp").write_text(SKEW.format(netlist=ideal_netlist(tmp_path / "net"), ports=PORTS, cell=CELL))
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:]
+    got = rc.figures(rc.delays(lib_file.read_text(), CELL, (0.01, 0.1)))
+    up = abs(meas(run.stdout, "x_up") - meas(run.stdout, "xn_up")) * 1e12
+    down = abs(meas(run.stdout, "x_down") - meas(run.stdout, "xn_down")) * 1e12
+    assert got["skew A(rise)->X/X_N[!B&B_N]"] == pytest.approx(up, rel=0.01)
+    assert got["skew A(fall)->X/X_N[!B&B_N]"] == pytest.approx(down, rel=0.01)
+    # the cell's edges differ so that a swapped edge or output would be far outside 1 %
+    assert abs(up / down - 1) > 0.5
