@@ -5,6 +5,7 @@ import dataclasses
 import pytest
 
 from conftest import ROOT
+from simhelp import library_netlists
 from targe.char import CharError, budget, grid, library, runner
 
 SPEC = ROOT / "spec" / "spec.toml"
@@ -12,16 +13,6 @@ PLAN = ROOT / "studies" / "char_budget" / "plan_cells.toml"
 ROW = "plan:budget:characterise"
 
 
-def netlists(folder, lib):
-    folder.mkdir(parents=True, exist_ok=True)
-    out = {}
-    for cell in lib.cells:
-        short = lib.short(cell)
-        text = (ROOT / "cells" / f"{short}.spice").read_text()
-        p = folder / f"{cell}.spice"
-        p.write_text(text.replace(f".subckt {short} ", f".subckt {cell} ", 1))
-        out[cell] = p
-    return out
 
 
 def test_points_of_a_grid_and_its_refinement_by_hand():
@@ -87,7 +78,7 @@ def test_the_libraries_as_built_fit_the_stage(tmp_path):
     core_s = 0.0
     for key in ("t8", "t7"):
         lib = library.load(key)
-        nets = netlists(tmp_path / key, lib)
+        nets = library_netlists(tmp_path / key, lib)
         for j in runner.plan(lib, lib.corners, s, netlists=nets, out=tmp_path):
             cls = budget.size_class(budget.transistors(nets[j.cell]), c)
             core_s += budget.seconds(j.planned_points(), j.planned_runs(), cls, c)

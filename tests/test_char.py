@@ -11,6 +11,7 @@ import threading
 import pytest
 
 from conftest import ROOT
+from simhelp import at, library_netlists, meas
 from targe.char import CharError, budget, deck, grid, library, logic, models, ngspice, runner, search
 
 CELL = "targe_t8__inv_1"
@@ -144,14 +145,8 @@ def sims(tmp_path_factory):
     return {"cell": res["cells"][CELL], "raw": raw["t8"], "logs": logs, "jobs": jobs, "tmp": tmp}
 
 
-def at(arc, table, slew, load):
-    return arc[table][arc["index_1"].index(slew)][arc["index_2"].index(load)]
 
 
-def meas(log, name):
-    m = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    assert m, f"{name} not in the log:\n{log[-2000:]}"
-    return float(m.group(1))
 
 
 def test_delay_beside_r_on_times_c(sims):
@@ -596,15 +591,6 @@ def test_grid_settings_refuse_a_garbled_char_section(tmp_path):
 
 
 # -- runs, budget, pool -------------------------------------------------------------------------------
-def library_netlists(folder, lib):
-    out = {}
-    for cell in lib.cells:
-        short = lib.short(cell)
-        text = (ROOT / "cells" / f"{short}.spice").read_text()
-        p = folder / f"{cell}.spice"
-        p.write_text(text.replace(f".subckt {short} ", f".subckt {cell} ", 1))
-        out[cell] = p
-    return out
 
 
 @pytest.mark.parametrize("key", ["t8", "t7"])

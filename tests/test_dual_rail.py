@@ -11,6 +11,7 @@ import subprocess
 
 import pytest
 
+from simhelp import at, meas
 from targe.char import CharError, budget, deck, grid, liberty, library, logic, runner
 from targe.views import verilog
 
@@ -219,14 +220,8 @@ def cpl(tmp_path_factory):
             "grid": s.for_kind("cpl"), "spec": logic.load_spec(toml)}
 
 
-def at(arc, table, slew, load):
-    return arc[table][arc["index_1"].index(slew)][arc["index_2"].index(load)]
 
 
-def meas(log, name):
-    m = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    assert m, f"{name} not in the log:\n{log[-2000:]}"
-    return float(m.group(1))
 
 
 def test_a_cpl_cell_takes_the_cpl_grid_and_a_job_per_pair(cpl):

@@ -8,10 +8,10 @@ cell that fits here fits when run.
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..errors import read_toml
 from . import CharError
 from .grid import SPEC
 
@@ -29,13 +29,7 @@ class Cost:
 
 
 def cost(path=SPEC):
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CharError("specification not found", path=path) from None
-    except tomllib.TOMLDecodeError as exc:
-        raise CharError(f"not valid TOML: {exc}", path=path) from None
+    data = read_toml(path, CharError)
     c = data.get("char", {}).get("cost")
     b = data.get("budget", {})
     if not isinstance(c, dict):
@@ -105,13 +99,7 @@ def plan_table(path, s, c):
     """Rows of the extrapolation: one per cell of a table ([[cell]] name, class, kind, static,
     groups = [[side states, kept], ...] an input each, searches = [[count, grid points], ...]), each
     with points, sessions and core-seconds, for one library and corner."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CharError("cell table not found", path=path) from None
-    except tomllib.TOMLDecodeError as exc:
-        raise CharError(f"not valid TOML: {exc}", path=path) from None
+    data = read_toml(path, CharError)
     rows = []
     for cell in data.get("cell", []):
         name = cell.get("name", "?")

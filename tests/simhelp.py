@@ -1,0 +1,29 @@
+"""Helpers that the characterisation tests share."""
+import re
+
+from conftest import ROOT
+
+
+def at(arc, table, slew, load):
+    """A table entry of a characterised arc at index values (slew, load)."""
+    return arc[table][arc["index_1"].index(slew)][arc["index_2"].index(load)]
+
+
+def meas(log, name):
+    """A `.meas` result from an ngspice log; its absence fails the test."""
+    m = re.search(rf"^{name}\s*=\s*(\S+)", log, re.M)
+    assert m, f"{name} not in the log:\n{log[-2000:]}"
+    return float(m.group(1))
+
+
+def library_netlists(folder, lib):
+    """Each cell's source schematic under its library name, written into folder: {cell: path}."""
+    folder.mkdir(parents=True, exist_ok=True)
+    out = {}
+    for cell in lib.cells:
+        short = lib.short(cell)
+        text = (ROOT / "cells" / f"{short}.spice").read_text()
+        p = folder / f"{cell}.spice"
+        p.write_text(text.replace(f".subckt {short} ", f".subckt {cell} ", 1))
+        out[cell] = p
+    return out
