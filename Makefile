@@ -13,7 +13,7 @@ TARGE  := $(PYTHON) -m targe.cli
 STAGE  := $(PYTHON) -m targe.stage
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-CELLS_T8 := inv_1 tap_1
+CELLS_T8 := inv_1 tap_1 cpl_xor2_1
 T8_NAMES := $(addprefix targe_t8__,$(CELLS_T8))
 CELLS_T7 := $(CELLS_T8)
 T7_NAMES := $(addprefix targe_t7__,$(CELLS_T7))

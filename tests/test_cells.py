@@ -2,10 +2,14 @@
 template and the schematic fix, and the schematic's device sizes held to the kit's floors and bins."""
 import pytest
 
-from conftest import CELLS, T8, copy_cells
+from conftest import CELLS, ROOT, T8, copy_cells
 from targe import build
 from targe.errors import TargeError
 from targe.geom import GRID_NM
+from targe.io import record
+from targe.retarget import retarget
+
+T7 = ROOT / "templates" / "t7.toml"
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -52,6 +56,21 @@ def test_signal_pins_on_the_li1_pin_grid(drawn, t8, net):
     assert 0 < x < cell.width
 
 
+def test_cpl_xor2_1_pins_on_portable_tracks(drawn, t8, tmp_path):
+    # Pins stand on tracks that t7 keeps, so the retargeted cell has them where t8 put them.
+    cell, stick, sch = drawn["cpl_xor2_1"]
+    assert {p.net for p in stick.pins} == {"A", "A_N", "B", "B_N", "X", "X_N"}
+    assert all(t8.track(p.track).portable for p in stick.pins)
+    path = tmp_path / f"{cell.name}.json"
+    record.write(cell, stick, path, sch.path)
+    out, stick7, _, _ = retarget(path, T7)
+    assert [(p.net, p.col, p.track) for p in stick7.pins] == [(p.net, p.col, p.track) for p in stick.pins]
+    for drawn_cell in (cell, out):
+        for lb in drawn_cell.labels:
+            if lb.layer == "li1.label":
+                assert (lb.x - 230) % 460 == 0 and (lb.y - 170) % 340 == 0, lb
+
+
 def test_rails_and_boundary(drawn):
     for name in CELLS:
         cell = drawn[name][0]
@@ -59,7 +78,7 @@ def test_rails_and_boundary(drawn):
         for layer in ("prBoundary", "areaid.standardc"):
             (b,) = cell.on(layer)
             assert (b.x0, b.y0, b.x1, b.y1) == (0, 0, W, H)
-        met1 = {r.net: r for r in cell.on("met1")}
+        met1 = {r.net: r for r in cell.on("met1") if r.net in ("VPWR", "VGND")}
         assert (met1["VGND"].y0, met1["VGND"].y1) == (-240, 240)
         assert (met1["VPWR"].y0, met1["VPWR"].y1) == (H - 240, H + 240)
         assert all(r.x0 == 0 and r.x1 == W for r in met1.values())

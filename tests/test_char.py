@@ -600,9 +600,12 @@ def test_planned_points_of_the_library(tmp_path, key):
     jobs = runner.plan(lib, lib.corners, s, netlists=library_netlists(tmp_path, lib), out=tmp_path)
     planned = runner.planned(jobs)
     assert sorted(planned) == sorted(c.name for c in lib.corners)
+    mine = [j for j in jobs if j.corner.name == "tt" and j.cell in (f"targe_{key}__inv_1", f"targe_{key}__tap_1")]
     # inv_1: static (two states, one pin) and A's grid after its refinement runs; tap_1: one state
     full = (7 + 4 + 4) * (7 + 4 + 4)
-    assert planned["tt"] == (1 + (1 + s.refine_rounds) + 1, 3 + full + 1)
+    assert sum(j.planned_runs() for j in mine) == 1 + (1 + s.refine_rounds) + 1
+    assert sum(j.planned_points() for j in mine) == 3 + full + 1
+    assert planned["tt"][1] >= sum(j.planned_points() for j in mine)
 
 
 def test_one_job_per_input_with_a_survey_where_it_has_side_states(tmp_path):

@@ -68,7 +68,7 @@ def test_three_gate_cell(strip):
     assert all(b.x0 - a.x1 >= 210 for a, b in zip(gates, gates[1:]))
 
 
-@pytest.mark.parametrize("name", ["inv_1", "tap_1", "three_gate"])
+@pytest.mark.parametrize("name", ["inv_1", "tap_1", "cpl_xor2_1", "three_gate"])
 def test_lp_with_pins_free_equals_longest_path(graphs, name):
     g = graphs[name]
     pos, width = compact.solve(g)
@@ -76,7 +76,7 @@ def test_lp_with_pins_free_equals_longest_path(graphs, name):
     assert pos["R"] == width
 
 
-@pytest.mark.parametrize("name", ["inv_1", "tap_1", "three_gate"])
+@pytest.mark.parametrize("name", ["inv_1", "tap_1", "cpl_xor2_1", "three_gate"])
 def test_lp_meets_every_constraint(graphs, t8, name):
     g = graphs[name]
     for pos, _ in (compact.solve(g), compact.solve(g, t8.pin_x0, t8.pin_x_pitch, t8.site_width)):

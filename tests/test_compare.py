@@ -54,6 +54,21 @@ def run(tmp, capsys, corner="tt", netlists=None):
     return rc, capsys.readouterr()
 
 
+BUILT = compare.ARCS
+
+
+@pytest.fixture(scope="module", autouse=True)
+def inverter_table():
+    """The tests compare inv_1 alone unless they set the table themselves."""
+    with pytest.MonkeyPatch.context() as m:
+        m.setattr(compare, "ARCS", (compare.INV_1,))
+        yield
+
+
+def test_the_table_holds_the_built_cells_with_a_kit_peer():
+    assert {a.cell for a in BUILT} == {"inv_1", "cpl_xor2_1"}
+
+
 def read_csv(path):
     lines = path.read_text().splitlines()
     rows = list(csv.DictReader(lines[1:]))

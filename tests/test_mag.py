@@ -27,7 +27,7 @@ ROOT = Path(__file__).resolve().parents[1]
 T8 = ROOT / "templates" / "t8.toml"
 CASES = ROOT / "tests" / "cases"
 # Both libraries: the source cells drawn in t8, and the same cells retargeted into t7.
-CELLS = ("t8/inv_1", "t8/tap_1", "t7/inv_1", "t7/tap_1")
+CELLS = ("t8/inv_1", "t8/tap_1", "t8/cpl_xor2_1", "t7/inv_1", "t7/tap_1", "t7/cpl_xor2_1")
 T7 = ROOT / "templates" / "t7.toml"
 
 

@@ -1,5 +1,6 @@
 """The retarget check on Liberty texts written here: figures at their limits in both directions, the
 pending list's four outcomes, and every input it cannot read."""
+import re
 import shutil
 
 import pytest
@@ -99,6 +100,11 @@ def tree(tmp_path, ratio_t7, listed):
     root = tmp_path / "root"
     for d in ("signoff", "spec", "cells"):
         shutil.copytree(ROOT / d, root / d)
+    for key in ("t8", "t7"):
+        cfg = root / "signoff" / f"{key}.toml"
+        text = re.sub(r"^cells = \[.*\]$", f'cells = ["targe_{key}__inv_1", "targe_{key}__tap_1"]',
+                      cfg.read_text(), count=1, flags=re.M)
+        cfg.write_text(text)
     s = grid.settings(root / "spec" / "spec.toml")
     lib_dir = root / "build" / "lib"
     for key, scale in (("t8", 1.0), ("t7", ratio_t7)):

@@ -7,7 +7,9 @@ template's tracks and bands (fixed in y):
 - strips of diffusion in the N or P band: region, gate, region, ... with each region's net and each
   gate's device (a schematic instance) — one finger per gate item;
 - tap strips (p-tap in the N band, n-tap in the P band) in tap cells;
-- li1 wires: vertical on a column between anchors, horizontal on a track between columns;
+- wires on li1 or met1: vertical on a column between anchors, horizontal on a track between
+  columns; each end of a met1 wire lands on li1 of its net at its column and track (render() puts
+  an mcon there) or on another met1 wire of its net;
 - poly contacts on a column in the channel, poly links from a gate column to a contact column;
 - pins on a column (x on the pin grid) and a track, each over a wire, contacted region or poly
   contact of its own net.
@@ -18,7 +20,7 @@ from dataclasses import asdict, dataclass, field
 
 from .errors import DrawError
 
-WIRE_LAYERS = ("li1",)   # the layers render() can space and draw wires on so far
+WIRE_LAYERS = ("li1", "met1")   # the layers render() can space and draw wires on
 
 
 @dataclass
@@ -46,7 +48,7 @@ class Strip:
 class VWire:
     net: str
     col: str
-    ends: tuple          # anchors: "rail", "strip:NAME", "track:NAME", "polycon"
+    ends: tuple          # anchors: "rail", "strip:NAME", "track:NAME", "polycon" (met1: rail and track)
     layer: str = "li1"
 
 
@@ -160,6 +162,11 @@ class Stick:
                                 f"{', '.join(WIRE_LAYERS)}", item=self.cell)
         for w in self.vwires:
             self.index(w.col)
+            if w.layer == "met1":
+                for end in w.ends:
+                    if end != "rail" and not end.startswith("track:"):
+                        raise DrawError(f"met1 wire of {w.net} on {w.col} ends on '{end}': a met1 wire "
+                                        f"ends on a track or a rail", item=self.cell)
         for w in self.hwires:
             a, b = (self.index(c) for c in w.cols)
             if a >= b:
@@ -174,13 +181,14 @@ class Stick:
         return self
 
     def supports(self, pin):
-        """What of the pin's net can lie under it: a horizontal wire on its track over its column, or a
-        vertical wire, contacted region or poly contact on its column. Whether the latter reach the
-        track's y depends on the template, so render() checks that."""
+        """What of the pin's net can lie under it: a horizontal li1 wire on its track over its column,
+        or a vertical li1 wire, contacted region or poly contact on its column. Whether the latter
+        reach the track's y depends on the template, so render() checks that. Pins are li1 shapes,
+        so met1 wires never hold one."""
         at = self.index(pin.col)
-        out = [w for w in self.hwires if w.net == pin.net and w.track == pin.track
+        out = [w for w in self.hwires if w.net == pin.net and w.track == pin.track and w.layer == "li1"
                and self.index(w.cols[0]) <= at <= self.index(w.cols[1])]
-        out += [w for w in self.vwires if w.net == pin.net and w.col == pin.col]
+        out += [w for w in self.vwires if w.net == pin.net and w.col == pin.col and w.layer == "li1"]
         out += [it for st in self.strips for it in st.items
                 if isinstance(it, Region) and it.contact and it.net == pin.net and it.col == pin.col]
         out += [c for c in self.polycons if c.net == pin.net and c.col == pin.col]

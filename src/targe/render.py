@@ -1,7 +1,7 @@
 """render(stick model, template): every column placed in x by compaction, every track in y by the
-template, then rectangles: diffusion, gates with end caps, licon1 and mcon, li1 wires, poly contacts
-with npc, implants and nwell by the template's edges, the standard-cell marker, the boundary, rails
-and pin labels.
+template, then rectangles: diffusion, gates with end caps, licon1 and mcon, li1 and met1 wires,
+poly contacts with npc, implants and nwell by the template's edges, the standard-cell marker, the
+boundary, rails and pin labels.
 """
 import math
 from dataclasses import dataclass
@@ -40,10 +40,17 @@ _pair("met1", "met1", "met1.space")
 _pair("via", "via", "via.space")
 _pair("met2", "met2", "met2.space")
 
+# An mcon never overlaps a licon1, because Magic's .mag has no type for a contact stacked on another
+# on the locali plane; no rule spaces them further.
+_APART = {("mcon", "dcon"), ("dcon", "mcon"), ("mcon", "pcon"), ("pcon", "mcon")}
+
 DRAWN = {"ndiff": "diff", "pdiff": "diff", "ptap": "tap", "ntap": "tap", "poly": "poly",
          "dcon": "licon1", "pcon": "licon1", "li1": "li1", "mcon": "mcon", "met1": "met1",
          "via": "via", "met2": "met2"}
 MERGING = ("poly", "li1", "met1", "met2")   # same-net shapes on these may touch and merge
+# Owners whose features are spaced from one another; a strip's own features are placed by the
+# strip's constraints instead.
+SPACED_OWNERS = ("li", "poly", "gate", "met1", "mcon")
 
 
 def rules_used():
@@ -54,7 +61,8 @@ def rules_used():
     names |= {"licon.size", "licon.diff_enclosure", "licon.diff_enclosure_end", "licon.tap_enclosure_end",
               "licon.poly_enclosure", "licon.poly_enclosure_end", "licon.gate_space", "li1.width",
               "li1.licon_enclosure_end", "poly.endcap", "poly.space", "diff.gate_overhang",
-              "mcon.size", "finger.nfet_min", "finger.pfet_min", "finger.nfet_01v8_min"}
+              "mcon.size", "finger.nfet_min", "finger.pfet_min", "finger.nfet_01v8_min",
+              "met1.width", "met1.space", "met1.mcon_enclosure", "met1.mcon_enclosure_end", "met1.area"}
     return sorted(names)
 
 
@@ -95,6 +103,7 @@ class Renderer:
         self.region_cons = {}   # (strip, col) -> [licon y0 ...]
         self.gate_poly = {}     # (col, net) -> [y0, y1] hull of the poly on that column
         self.pin_spans = []     # (pin column, (col_a, col_b)) of pins on a horizontal wire alone
+        self.mcon_spans = []    # the same for mcons and met1 joins inside a horizontal wire
         r = rules
         self.L = None
         self.lc = r.nm("licon.size")
@@ -227,16 +236,89 @@ class Renderer:
         # li1 wires and pins.
         lw = R.nm("li1.width") // 2
         for w in s.vwires:
+            if w.layer != "li1":
+                continue
             ys = [self.anchor(w, e) for e in w.ends]
             self.add(cls=w.layer, x0=-lw, x1=lw, y0=min(y[0] for y in ys), y1=max(y[1] for y in ys),
                      net=w.net, owner="li", col=w.col)
         for w in s.hwires:
+            if w.layer != "li1":
+                continue
             y = t.track(w.track).y
             self.add(cls=w.layer, x0=-lw, x1=lw, y0=y - lw, y1=y + lw, net=w.net, owner="li", span=tuple(w.cols))
         self.check_pins()
         for p in s.pins:
             y = t.track(p.track).y
             self.add(cls="li1", x0=-lw, x1=lw, y0=y - lw, y1=y + lw, net=p.net, owner="li", col=p.col)
+        if any(w.layer == "met1" for w in s.vwires + s.hwires):
+            self.metal1()
+
+    def metal1(self):
+        """met1 wires, and at each end an mcon where it lands on li1 of its net (with its met1 pad,
+        long along the wire), or nothing where another met1 wire of its net passes."""
+        s, t, R = self.s, self.t, self.R
+        half = R.nm("met1.width") // 2
+        own = []
+        sites = {}
+        for w in s.vwires:
+            if w.layer != "met1":
+                continue
+            ys = [self.anchor(w, e) for e in w.ends]
+            self.add(cls="met1", x0=-half, x1=half, y0=min(y[0] for y in ys), y1=max(y[1] for y in ys),
+                     net=w.net, owner="met1", col=w.col)
+            own.append(self.features[-1])
+            for end in w.ends:
+                if end.startswith("track:"):
+                    sites.setdefault((w.col, end[6:], w.net), ("v", self.features[-1]))
+        for w in s.hwires:
+            if w.layer != "met1":
+                continue
+            y = t.track(w.track).y
+            self.add(cls="met1", x0=-half, x1=half, y0=y - half, y1=y + half, net=w.net, owner="met1",
+                     span=tuple(w.cols))
+            own.append(self.features[-1])
+            for col in w.cols:
+                sites.setdefault((col, w.track, w.net), ("h", self.features[-1]))
+        for (col, track, net), (way, wire) in sites.items():
+            self.land(col, track, net, way, wire, own)
+
+    def _over(self, cls, net, col, y0, y1, half):
+        """Features of a class and net that cover the square of a column from y0 to y1."""
+        idx = self.s.index
+        return [f for f in self.features if f.cls == cls and f.net == net and f.y0 <= y0 and y1 <= f.y1
+                and (f.col == col and f.x0 <= -half and half <= f.x1 if f.col
+                     else idx(f.span[0]) <= idx(col) <= idx(f.span[1]))]
+
+    def land(self, col, track, net, way, wire, own):
+        """One met1 wire end at (col, track): an mcon on li1 of the net, or a join to another met1
+        wire of the net; else a DrawError. ct.4 asks no more of li1 than to cover the mcon, and the
+        mcon is exactly as wide as an li1 wire (ct.1, li.1)."""
+        R, s = self.R, self.s
+        hm = R.nm("mcon.size") // 2
+        y = self.t.track(track).y
+        li1 = self._over("li1", net, col, y - hm, y + hm, hm)
+        if li1:
+            cuts = [f for f in self.features if f.cls in ("dcon", "pcon") and f.col == col
+                    and f.y0 < y + hm and y - hm < f.y1]
+            if cuts:
+                raise DrawError(f"the mcon of {net} on column {col}, track {track} would stand on "
+                                f"{cuts[0].name}; end the wire where li1 of {net} holds no contact",
+                                item=s.cell)
+            if not any(f.col for f in li1):
+                self.mcon_spans.append((col, li1[0].span))
+            enc, end = R.nm("met1.mcon_enclosure"), R.nm("met1.mcon_enclosure_end")
+            px, py = (hm + end, hm + enc) if way == "h" else (hm + enc, hm + end)
+            self.add(cls="mcon", x0=-hm, x1=hm, y0=y - hm, y1=y + hm, net=net, owner="mcon", col=col)
+            self.add(cls="met1", x0=-px, x1=px, y0=y - py, y1=y + py, net=net, owner="met1", col=col)
+            return
+        half = R.nm("met1.width") // 2
+        met1 = [f for f in self._over("met1", net, col, y - half, y + half, half)
+                if f is not wire and any(f is o for o in own)]
+        if not met1:
+            raise DrawError(f"met1 wire of {net} ends on column {col}, track {track} over no li1 and no "
+                            f"other met1 wire of {net}", item=s.cell)
+        if not any(f.col for f in met1):
+            self.mcon_spans.append((col, met1[0].span))
 
     def check_pins(self):
         """Every pin's square (its column, its track) lies on li1 of its own net: a wire, a
@@ -258,10 +340,11 @@ class Renderer:
     def anchor(self, w, end):
         t = self.t
         if end == "rail":
+            rail = t.rail_met1 if w.layer == "met1" else t.rail_li1
             if w.net == "VGND":
-                return (-(t.rail_li1 // 2), t.rail_li1 // 2)
+                return (-(rail // 2), rail // 2)
             if w.net == "VPWR":
-                return (t.height - t.rail_li1 // 2, t.height + t.rail_li1 // 2)
+                return (t.height - rail // 2, t.height + rail // 2)
             raise DrawError(f"net {w.net} has no rail", item=f"{self.s.cell} wire on {w.col}")
         if end.startswith("strip:"):
             key = (end[6:], w.col)
@@ -271,7 +354,8 @@ class Renderer:
             return self.region_li[key]
         if end.startswith("track:"):
             y = t.track(end[6:]).y
-            return (y - self.R.nm("li1.width") // 2, y + self.R.nm("li1.width") // 2)
+            half = self.R.nm(f"{w.layer}.width") // 2
+            return (y - half, y + half)
         if end == "polycon":
             return (t.polycon_y - self.hl, t.polycon_y + self.hl)
         raise DrawError(f"unknown wire end '{end}'", item=f"{self.s.cell} wire {w.net}")
@@ -306,6 +390,9 @@ class Renderer:
         for col, (a, b) in self.pin_spans:
             g.at_least(a, col, 0, f"pin on {col}: within its wire {a}..{b}")
             g.at_least(col, b, 0, f"pin on {col}: within its wire {a}..{b}")
+        for col, (a, b) in self.mcon_spans:
+            g.at_least(a, col, 0, f"met1 end on {col}: within the wire {a}..{b}")
+            g.at_least(col, b, 0, f"met1 end on {col}: within the wire {a}..{b}")
         for i, a in enumerate(cols):
             for b in cols[i + 1:]:
                 if a.col == b.col:
@@ -368,14 +455,18 @@ class Renderer:
         return members
 
     def rule(self, a, b):
+        if (a.cls, b.cls) in _APART:
+            return "mcon off licon1"
         return _PAIRS.get((a.cls, b.cls))
 
     def space(self, a, b):
         """The least x distance a and b need, or None where they do not interact."""
+        if (a.cls, b.cls) in _APART:
+            return 0 if _ygap(a, b) < 0 else None
         rule = _PAIRS.get((a.cls, b.cls))
         if rule is None:
             return None
-        if a.owner == b.owner and not a.owner.startswith(("li", "poly", "gate")):
+        if a.owner == b.owner and not a.owner.startswith(SPACED_OWNERS):
             return None
         if a.net and a.net == b.net and DRAWN[a.cls] == DRAWN[b.cls] and DRAWN[a.cls] in MERGING:
             return None
@@ -385,8 +476,10 @@ class Renderer:
         return s_
 
     def same_column(self, a, b):
+        if (a.cls, b.cls) in _APART and _ygap(a, b) < 0:
+            raise DrawError(f"{a.name} and {b.name} share column {a.col} and overlap", item=self.s.cell)
         rule = _PAIRS.get((a.cls, b.cls))
-        if rule is None or a.owner == b.owner and not a.owner.startswith(("li", "poly", "gate")):
+        if rule is None or a.owner == b.owner and not a.owner.startswith(SPACED_OWNERS):
             return
         if a.net and a.net == b.net and DRAWN[a.cls] == DRAWN[b.cls] and DRAWN[a.cls] in MERGING:
             return
@@ -457,23 +550,101 @@ class Renderer:
             cell.add("li1.pin", x(p.col) - lw, y - lw, x(p.col) + lw, y + lw, p.net)
             cell.label("li1.label", p.net, x(p.col), y)
         self.check_rails(cell)
+        if any(r.x1 - r.x0 < width for r in cell.on("met1")):
+            self.check_mcons(cell)
+            self.check_met1_area(cell)
         return cell
 
     def check_rails(self, cell):
-        """li1 of another net must clear the li1 rails by li.3 (tracks and contacts are placed so)."""
-        t, space = self.t, self.R.nm("li1.space")
-        for r in cell.on("li1"):
-            if r.net in (None, "VGND") or r.x1 - r.x0 == cell.width:
+        """li1 of another net must clear the li1 rails by li.3, and met1 the met1 rails by m1.2
+        (tracks and contacts are placed so)."""
+        t = self.t
+        layers = [("li1", t.rail_li1, "li1.space")]
+        if any(r.x1 - r.x0 < cell.width for r in cell.on("met1")):
+            layers.append(("met1", t.rail_met1, "met1.space"))
+        for name, rail, rule in layers:
+            space = self.R.nm(rule)
+            for r in cell.on(name):
+                if r.net in (None, "VGND") or r.x1 - r.x0 == cell.width:
+                    continue
+                if r.y0 - rail // 2 < space:
+                    raise DrawError(f"{name} of {r.net} at y {r.y0} nm is closer to the VGND rail than "
+                                    f"{self.R.cite(rule)}", item=self.s.cell)
+            for r in cell.on(name):
+                if r.net in (None, "VPWR") or r.x1 - r.x0 == cell.width:
+                    continue
+                if t.height - rail // 2 - r.y1 < space:
+                    raise DrawError(f"{name} of {r.net} at y {r.y1} nm is closer to the VPWR rail than "
+                                    f"{self.R.cite(rule)}", item=self.s.cell)
+
+    def check_mcons(self, cell):
+        """Every mcon off the rails: covered by li1 of its net (ct.4), on no licon1, and enclosed by
+        met1 of its net by m1.4 on every side and m1.5 on two opposite sides."""
+        R, name = self.R, self.s.cell
+        enc, end = R.nm("met1.mcon_enclosure"), R.nm("met1.mcon_enclosure_end")
+        for m in cell.on("mcon"):
+            if m.net in ("VPWR", "VGND") and (m.y0 < 0 or m.y1 > cell.height):
                 continue
-            if r.y0 - t.rail_li1 // 2 < space:
-                raise DrawError(f"li1 of {r.net} at y {r.y0} nm is closer to the VGND rail than "
-                                f"{self.R.cite('li1.space')}", item=self.s.cell)
-        for r in cell.on("li1"):
-            if r.net in (None, "VPWR") or r.x1 - r.x0 == cell.width:
+            where = f"mcon of {m.net} at ({m.x0}, {m.y0}) nm"
+            if not any(r.contains(m.on("li1")) for r in cell.on("li1") if r.net == m.net):
+                raise DrawError(f"{where} is not covered by li1 of its net (ct.4)", item=name)
+            for c in cell.on("licon1"):
+                if c.overlaps(m.on("licon1")):
+                    raise DrawError(f"{where} stands on a licon1 of {c.net}", item=name)
+            over = [r for r in cell.on("met1") if r.net == m.net and r.contains(m.on("met1"))]
+            sides = [max((m.x0 - r.x0 for r in over), default=-1), max((r.x1 - m.x1 for r in over), default=-1),
+                     max((m.y0 - r.y0 for r in over), default=-1), max((r.y1 - m.y1 for r in over), default=-1)]
+            if min(sides) < enc:
+                raise DrawError(f"{where} is enclosed by met1 by {min(sides)} nm, under "
+                                f"{R.cite('met1.mcon_enclosure')}", item=name)
+            if min(sides[:2]) < end and min(sides[2:]) < end:
+                raise DrawError(f"{where} is enclosed by met1 by {max(min(sides[:2]), min(sides[2:]))} nm "
+                                f"on its better pair of sides, under {R.cite('met1.mcon_enclosure_end')}",
+                                item=name)
+
+    def check_met1_area(self, cell):
+        """Each piece of met1 off the rails holds at least m1.6."""
+        rule = self.R.get("met1.area")
+        for piece in _pieces(cell.on("met1")):
+            if any(r.x1 - r.x0 == cell.width for r in piece):
                 continue
-            if t.height - t.rail_li1 // 2 - r.y1 < space:
-                raise DrawError(f"li1 of {r.net} at y {r.y1} nm is closer to the VPWR rail than "
-                                f"{self.R.cite('li1.space')}", item=self.s.cell)
+            area = _area(piece)
+            if area < rule.value * 1e6 - 1e-6:
+                r = piece[0]
+                raise DrawError(f"met1 of {r.net} at ({r.x0}, {r.y0}) nm holds {area / 1e6:.5f} um^2, under "
+                                f"{rule.value} um^2 ({rule.rule}, {rule.source})", item=self.s.cell)
+
+
+def _pieces(rects):
+    """Rects grouped into the pieces of one net that they form by touching or overlapping."""
+    groups = []
+    for r in rects:
+        joined = [g for g in groups if any(o.net == r.net and r.x0 <= o.x1 and o.x0 <= r.x1
+                                           and r.y0 <= o.y1 and o.y0 <= r.y1 for o in g)]
+        merged = [r]
+        for g in joined:
+            merged += g
+            groups.remove(g)
+        groups.append(merged)
+    return groups
+
+
+def _area(rects):
+    """The area of a union of rects in nm^2."""
+    xs = sorted({v for r in rects for v in (r.x0, r.x1)})
+    total = 0
+    for x0, x1 in zip(xs, xs[1:]):
+        spans = sorted((r.y0, r.y1) for r in rects if r.x0 <= x0 and x1 <= r.x1)
+        covered, top = 0, None
+        for y0, y1 in spans:
+            if top is None or y0 > top:
+                covered += y1 - y0
+                top = y1
+            elif y1 > top:
+                covered += y1 - top
+                top = y1
+        total += covered * (x1 - x0)
+    return total
 
 
 def render(stick, devices, template, rules, name=None, ports=None, kinds=None):

@@ -33,7 +33,7 @@ CPL_XOR2_1 = Arc("cpl_xor2_1", "sky130_fd_sc_hd__xor2_1", "A", "X", "A^B")
 # A dual-rail cell takes its pairs from the `legal` of cells/CELL.toml and is measured on both
 # outputs. cpl_xor2_1 stays out of the table until its layout is extracted, because a row whose
 # netlist is missing fails the command.
-ARCS = (INV_1,)
+ARCS = (INV_1, CPL_XOR2_1)
 
 
 def kit_cells():

@@ -8,7 +8,8 @@
 - Each horizontal wire and pin keeps its band and is given a target track by the left-edge
   algorithm with vertical constraints (a networkx DAG of which wire lies above which in the
   source); where a band has too few tracks, a wire jogs into the channel; where that fails too, a
-  RemapError names the band and the nets.
+  RemapError names the band and the nets. Each layer (li1 with the pins, met1) is assigned on its
+  own, since wires on different layers may share a track.
 - Mirror pairs stay mirror pairs (their columns keep their names).
 """
 import copy
@@ -221,19 +222,21 @@ def assign_tracks(stick, source_t, target_t):
     constraints); a band short of tracks jogs into the channel; else a RemapError."""
     s = copy.deepcopy(stick)
     idx = s.index
-    items = []   # (kind, object, net, band, lo, hi, source y)
+    items = []   # (kind, object, net, band, lo, hi, source y, layer)
     for w in s.hwires:
         tr = source_t.track(w.track)
-        items.append(("wire", w, w.net, tr.band, idx(w.cols[0]), idx(w.cols[1]), tr.y))
+        items.append(("wire", w, w.net, tr.band, idx(w.cols[0]), idx(w.cols[1]), tr.y, w.layer))
     for p in s.pins:
         tr = source_t.track(p.track)
-        items.append(("pin", p, p.net, tr.band, idx(p.col), idx(p.col), tr.y))
-    # Vertical constraints: of two items of other nets that overlap in x, the higher stays higher.
+        items.append(("pin", p, p.net, tr.band, idx(p.col), idx(p.col), tr.y, "li1"))
+    # Vertical constraints: of two items of other nets on one layer that overlap in x, the higher
+    # stays higher.
     vcg = nx.DiGraph()
     vcg.add_nodes_from(range(len(items)))
     for a, A in enumerate(items):
         for b, B in enumerate(items):
-            if a < b and A[2] != B[2] and A[3] == B[3] and A[4] <= B[5] and B[4] <= A[5] and A[6] != B[6]:
+            if a < b and A[2] != B[2] and A[3] == B[3] and A[7] == B[7] and A[4] <= B[5] and B[4] <= A[5] \
+                    and A[6] != B[6]:
                 hi, lo = (a, b) if A[6] > B[6] else (b, a)
                 vcg.add_edge(hi, lo)
     if not nx.is_directed_acyclic_graph(vcg):
@@ -244,10 +247,10 @@ def assign_tracks(stick, source_t, target_t):
     for band in target_tracks:
         target_tracks[band].sort(key=lambda t: -t.y)
     assigned = {}
-    occupied = {}   # track name -> [(lo, hi, net)]
+    occupied = {}   # (layer, track name) -> [(lo, hi, net)]
 
     def free(track, it):
-        return all(it[5] < lo or hi < it[4] or net == it[2] for lo, hi, net in occupied.get(track, []))
+        return all(it[5] < lo or hi < it[4] or net == it[2] for lo, hi, net in occupied.get((it[7], track), []))
 
     def place(band, pending, tracks, jog=False):
         for tr in tracks:
@@ -262,7 +265,8 @@ def assign_tracks(stick, source_t, target_t):
                         continue
                     if free(tr.name, items[n]):
                         assigned[n] = tr.name
-                        occupied.setdefault(tr.name, []).append((items[n][4], items[n][5], items[n][2]))
+                        occupied.setdefault((items[n][7], tr.name), []).append(
+                            (items[n][4], items[n][5], items[n][2]))
                         pending.remove(n)
                         progress = True
                         break
@@ -276,7 +280,7 @@ def assign_tracks(stick, source_t, target_t):
             if name in target_t.tracks and target_t.tracks[name].band == band and free(name, items[n]) \
                     and all(p in assigned for p in vcg.predecessors(n)):
                 assigned[n] = name
-                occupied.setdefault(name, []).append((items[n][4], items[n][5], items[n][2]))
+                occupied.setdefault((items[n][7], name), []).append((items[n][4], items[n][5], items[n][2]))
                 pending.remove(n)
         pending = place(band, pending, target_tracks.get(band, []))
         if pending and band != "channel":

@@ -6,8 +6,9 @@ sky130_fd_sc_hd); TARGE re-emits it, refolded and compacted, in the dense templa
 its own site targe_t7site), with its schematic, LEF, Magic, Liberty and Verilog views (datasheets
 are a later step of the plan), and has both libraries signed off.
 
-Built so far: inv_1 and tap_1 in both libraries. signoff/pending lists every cell, view, row and
-fault of the plan not built yet.
+Built so far: inv_1, tap_1 and the dual-rail pass-transistor XOR cpl_xor2_1 in both libraries.
+signoff/pending lists every figure not met yet and every cell, view, row and fault of the plan not
+built yet.
 
 ## Two commands
 
