@@ -43,6 +43,15 @@ ngspice come to 0.091 s a point with the operating points and model loads, besid
 0.11 s for inv_1's transients. At commit 31f5727 the same stage took 160.7 s. In CI on 2 cores
 (reports/stages.md) the stage, with the model-deck tests, took 61.2 s.
 
+## cpl_xor2_1
+
+The first dual-rail cell, cpl_xor2_1 (10 transistors, class small), was characterised at commit
+d33577f with `make char` on 8 workers: 1,112 points in 26 sessions for both libraries and corners,
+378 s in ngspice, 0.34 s a point, against inv_1's 0.12 s in the same run. Its pass nodes settle
+more slowly than an inverter's output, so its points cost three times the small class's figure,
+and the extrapolation below counts it too low. Under `taskset -c 0,1` the whole stage, with the
+model-deck tests and the retarget check, is in reports/stages.md.
+
 ## Extrapolation to the twelve cells
 
 `python -m targe.char.budget studies/char_budget/plan_cells.toml` counts each cell of release 1 as
