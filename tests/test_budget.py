@@ -1,4 +1,4 @@
-"""The characterisation budget in points: the cost table, the point counts worked out by hand, the
+"""The characterisation budget in points: the cost table, the point counts in closed form, the
 libraries as built within the stage, and the plan's twelve cells against signoff/pending."""
 import dataclasses
 
@@ -15,7 +15,7 @@ ROW = "plan:budget:characterise"
 
 
 
-def test_points_of_a_grid_and_its_refinement_by_hand():
+def test_points_of_a_grid_and_its_refinement_in_closed_form():
     s = grid.settings()
     assert budget.grid_points(dataclasses.replace(s, refine_rounds=0)) == 49
     assert budget.grid_points(dataclasses.replace(s, refine_rounds=1, refine_most=4)) == 11 * 11
@@ -85,7 +85,7 @@ def test_the_libraries_as_built_fit_the_stage(tmp_path):
     assert budget.stage_seconds(core_s, c) <= c.stage_s
 
 
-def test_the_plan_table_by_hand():
+def test_the_plan_table_in_closed_form():
     s, c = grid.settings(), budget.cost()
     rows = {r["cell"]: r for r in budget.plan_table(PLAN, s, c)}
     assert len(rows) == 12

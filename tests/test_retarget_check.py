@@ -46,7 +46,7 @@ def figs(pins, cell="c"):
 
 
 # -- the figures -----------------------------------------------------------------------------------
-def test_ratio_and_skew_figures_by_hand():
+def test_ratio_and_skew_figures_in_closed_form():
     f = figs(xor(0.050, 0.040, 0.045, 0.060))
     assert f["risefall A->X[!B&B_N]"] == pytest.approx(1.25)
     # A rising: X rises (50 ps), X_N falls (60 ps); A falling: X falls (40 ps), X_N rises (45 ps)
