@@ -4,8 +4,9 @@ TARGE design review table
 Every finding of the design reviews and of building the project, with the case that fails, how
 much it matters, what was done, and the test or run that covers it now. R1 to R11 come from the
 design review's first round, R12 to R16 were found while building, S1 to S5 are the cases of the
-second review of the plan, R17 to R21 the review of the turn-2 changes, and R22 on the repairs
-that held-out cells, bad inputs and a mutation draw asked for. Tests are pytest's
+second review of the plan, R17 to R21 the review of the turn-2 changes, R22 to R40 the repairs
+that held-out cells, bad inputs and a mutation draw asked for, and R41 on what the first dual-rail
+cell showed. Tests are pytest's
 (``tests/FILE::TEST``); sign-off means ``signoff run`` on both libraries as ``make check`` runs it.
 A row whose part is not built yet names its row of signoff/pending.
 
@@ -263,3 +264,22 @@ is unclear or a file left behind.
      - low
      - None needed; four and five values.
      - test_boundaries.py::test_index_list_needs_five_values
+   * - R41
+     - OpenSTA takes an output's internal power as the activity-weighted average of its
+       internal_power groups, so a pair's event split between its two rails' arcs reports half.
+     - medium
+     - Each rail's arcs carry the output's whole share of the event.
+     - test_dual_rail.py::test_opensta_reports_the_pairs_event_once,
+       test_the_pairs_event_energy_is_counted_once
+   * - R42
+     - cpl_xor2_1 met the 10 % skew figure on its schematic but not extracted: 17.3 % (t8) and
+       21.2 % (t7) at ss.
+     - medium
+     - None yet; listed with the measured figures.
+     - sign-off's spec rows; t8:spec:cpl_xor2_1_skew, t7:spec:cpl_xor2_1_skew
+   * - R43
+     - A skew bench whose input edge came before the previous output edge had settled at ss
+       measured a crossing before its trigger (a delay of -21 ps, a skew of 237 %).
+     - medium
+     - Edges 1 ns apart; a crossing before its input edge prints no figure, so the row fails.
+     - benches/cpl_xor2_1_skew_t8.sp and _t7.sp through sign-off
