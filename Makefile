@@ -110,7 +110,7 @@ signoff-t7: t7
 
 # Both libraries side by side (the plan's section 15: split cores); each run's output is kept
 # whole and printed in turn, and either failing fails the stage.
-signoff: t8 t7 char
+signoff: t8 t7 char blocks
 	@mkdir -p build/logs
 	@signoff run signoff/t8.toml > build/logs/signoff-t8.out 2>&1 & p8=$$!; \
 	 signoff run signoff/t7.toml > build/logs/signoff-t7.out 2>&1 & p7=$$!; \
@@ -125,6 +125,7 @@ check:
 	$(STAGE) install_and_unit_tests_min -- $(MAKE) --no-print-directory test
 	$(STAGE) draw_retarget_views_min -- $(MAKE) --no-print-directory all
 	$(STAGE) extract_and_characterise_min -- $(MAKE) --no-print-directory test-extracted check-retarget
+	$(STAGE) blocks_min -- $(MAKE) --no-print-directory blocks block-reports
 	$(STAGE) signoff_min -- $(MAKE) --no-print-directory signoff
 
 clean:
@@ -144,3 +145,20 @@ compare: all | $(VENV)
 	 signoff extract signoff/t8.toml $$kit
 	$(TARGE) compare tt
 	$(TARGE) compare ss
+
+# a small routed block of each library, from block/slice.py through OpenROAD and KLayout
+.PHONY: blocks
+blocks: all char | $(VENV)
+	for t in t8 t7; do mkdir -p build/block/$$t && \
+	  LIB=$$t OUT=build/block/$$t PYTHON=$(PYTHON) openroad -exit -no_init block/flow.tcl > build/block/$$t/flow.log 2>&1 && \
+	  $(PYTHON) block/stream.py $$t build/block/$$t || { tail -20 build/block/$$t/flow.log; exit 1; }; done
+
+# timing at tt and ss and the figures of each routed block, then reports/block_tN.{md,png}
+.PHONY: block-reports
+block-reports: | $(VENV)
+	for t in t8 t7; do test -f build/block/$$t/6_final.odb || { echo "make: no build/block/$$t/6_final.odb; run make blocks" >&2; exit 1; }; \
+	  for c in tt ss; do LIB=$$t CORNER=$$c OUT=build/block/$$t openroad -exit -no_init block/sta.tcl > build/block/$$t/sta_$$c.log 2>&1 || \
+	    { tail -20 build/block/$$t/sta_$$c.log; exit 1; }; done; \
+	  OUT=build/block/$$t openroad -exit -no_init block/figures.tcl > build/block/$$t/figures.log 2>&1 || \
+	    { tail -20 build/block/$$t/figures.log; exit 1; }; done
+	$(PYTHON) block/report.py

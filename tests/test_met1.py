@@ -411,14 +411,19 @@ def _lef_layers(text):
 
 
 @pytest.mark.parametrize("which", ["probe", "cpl_xor2_1"])
-def test_lef_puts_the_met1_under_obs(R, t8, drawn, which):
+def test_lef_gives_a_pins_met1_to_its_port_and_the_rest_to_obs(R, t8, drawn, which):
+    """A pin's LEF port holds its net's li1 and met1, so a router reaches a pin that met1 joins;
+    the met1 of every other signal net stands under OBS."""
     cell = render(pass_3s(), devices(), t8, R)[0] if which == "probe" else drawn[which][0]
     sections = _lef_layers(lef.macro(cell))
-    wires = sorted((r.x0, r.y0, r.x1, r.y1) for r in cell.on("met1") if r.net not in SUPPLIES)
-    assert wires and sorted(sections["OBS"]["met1"]) == wires
-    for name, layers in sections.items():
-        if name not in SUPPLIES + ("VPB", "VNB", "OBS"):
-            assert set(layers) == {"li1"}, name
+    pins = {n for n in sections if n not in SUPPLIES + ("VPB", "VNB", "OBS")}
+    inner = sorted((r.x0, r.y0, r.x1, r.y1) for r in cell.on("met1") if r.net not in SUPPLIES and r.net not in pins)
+    assert sorted(sections.get("OBS", {}).get("met1", [])) == inner
+    for name in pins:
+        mine = sorted((r.x0, r.y0, r.x1, r.y1) for r in cell.on("met1") if r.net == name)
+        assert sorted(sections[name].get("met1", [])) == mine, name
+        assert set(sections[name]) <= {"li1", "met1"} and "li1" in sections[name], name
+    assert inner or any("met1" in sections[n] for n in pins)
     for net in SUPPLIES:
         assert set(sections[net]) == {"met1"}
 

@@ -665,7 +665,8 @@ def render(stick, devices, template, rules, name=None, ports=None, kinds=None):
 
 
 def _pins(cell, stick, kinds):
-    """Pin records for the LEF: signal pins take all li1 of their net; rails and wells as the kit's.
+    """Pin records for the LEF: signal pins take all li1 and met1 of their net, so that a router
+    reaches a pin that met1 joins; rails and wells as the kit's.
     Direction and use come from the ports table alone. Without a table (a drawing made for its
     geometry only) the signal pins have no direction, which the LEF writer refuses."""
     signal = sorted({p.net for p in stick.pins})
@@ -677,7 +678,8 @@ def _pins(cell, stick, kinds):
         _check_ports(cell, stick, signal, fixed, kinds)
     for net in signal:
         direction, use = PORT_KINDS[kinds[net]] if kinds is not None else (None, "SIGNAL")
-        cell.pins[net] = PinShape(net, direction, use, [r for r in cell.on("li1") if r.net == net])
+        cell.pins[net] = PinShape(net, direction, use,
+                                  [r for layer in ("li1", "met1") for r in cell.on(layer) if r.net == net])
     shapes = {"VPWR": [r for r in cell.on("met1") if r.net == "VPWR"],
               "VGND": [r for r in cell.on("met1") if r.net == "VGND"],
               "VPB": list(cell.on("nwell")), "VNB": []}
