@@ -24,7 +24,10 @@ def main(argv):
     lefs = [kit / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"]
     if lib == "t7":
         lefs.append(ROOT / "build" / "t7" / "lef" / "targe_t7site.lef")
-    lefs += sorted((out / "lef").glob(f"targe_{lib}__*.lef"))
+    cells = sorted((ROOT / "build" / lib / "lef").glob(f"targe_{lib}__*.lef"))
+    if not cells:
+        raise SystemExit(f"stream: no cell LEF under build/{lib}/lef; run make all")
+    lefs += cells
     config.lef_files = [str(path) for path in lefs]
     config.read_lef_with_def = False
     config.map_file = ""
