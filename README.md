@@ -44,6 +44,7 @@ networkx, gdstk, matplotlib, pytest, klayout) with `python3`, or with the Python
     studies/          sizing and comparison studies with their reports
     reports/          short reports, each naming the run that made it
     doc/              design_review.rst: every review finding, its severity and what covers it
+    block/            the slice generator, the OpenROAD flow, stream-out, timing and its report
     tests/            pytest; tests/cases (inputs written here), tests/fixtures (taken from
                       elsewhere), tests/faults (deliberate-bug patches)
 
@@ -60,6 +61,8 @@ Per-cell targets remake one view alone, e.g. `make build/t8/gds/targe_t8__inv_1.
     make update-views    # copy the built LEF, Liberty, Verilog and CDL into views/tN (commit them)
     make compare         # reports/compare_{tt,ss}.{md,csv}: extracted cells against the kit's
     make reports         # reports/area.md from the last sign-off
+    make blocks          # build/block/tN: the dual-rail slice placed and routed (block/flow.tcl)
+    make block-reports   # reports/block_tN.md and .png: timing at tt and ss, area, wire length
 
 Each view lands in build/TEMPLATE/{gds,lef,cdl,mag,record}/. The retargeter reads only the t8
 record and the source schematic, never the cell's drawing code.
