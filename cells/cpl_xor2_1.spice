@@ -2,10 +2,9 @@
 * nfet_01v8 and pfet_01v8 at L = 0.15 um. The pass nfets put A or A_N on the pass nodes q (A^B)
 * and q_n, and the cross-coupled pfets lift the high pass node from vdd - Vt to vdd, so that no
 * output inverter conducts at rest.
-* Sizes from the sizing study (studies/cpl_xor2_1_sizing, four-inverter loads at tt and ss): pass
-* nfets at the nfet_01v8 floor, cross-coupled pfets one full P-band finger, and output inverters of
-* nfet 0.50 um and pfet 0.84 um as two 0.42 um fingers (m = 2), which hold the X/X_N skew within
-* 10 % of the mean delay at both corners.
+* Sizes chosen by simulating the schematic at tt and ss with four-inverter loads
+* (studies/cpl_xor2_1_sizing): pass nfets at the nfet_01v8 floor, cross-coupled pfets one full
+* P-band finger, and output inverters of nfet 0.50 um and pfet 0.84 um as two 0.42 um fingers (m = 2).
 .subckt cpl_xor2_1 A A_N B B_N VGND VNB VPB VPWR X X_N
 XN0 q B_N A VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1
 XN1 q B A_N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1

@@ -272,8 +272,7 @@ is unclear or a file left behind.
      - test_dual_rail.py::test_opensta_reports_the_pairs_event_once,
        test_the_pairs_event_energy_is_counted_once
    * - R42
-     - cpl_xor2_1 met the 10 % skew figure on its schematic but not extracted: 17.3 % (t8) and
-       21.2 % (t7) at ss.
+     - The extracted cpl_xor2_1 misses the 10 % skew figure at ss: 17.3 % (t8) and 21.2 % (t7).
      - medium
      - None yet; listed with the measured figures.
      - sign-off's spec rows; t8:spec:cpl_xor2_1_skew, t7:spec:cpl_xor2_1_skew
