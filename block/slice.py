@@ -6,13 +6,10 @@ ROOT = Path(__file__).resolve().parent.parent
 WIDTH = 4
 
 
-def row_cells():
-    cells = []
-    for path in sorted((ROOT / "cells").glob("*.toml")):
-        spec = tomllib.loads(path.read_text())
-        if spec.get("kind") != "physical":
-            cells.append(spec["name"])
-    return cells
+def row_cells(lib="t8"):
+    library = tomllib.loads((ROOT / "signoff" / f"{lib}.toml").read_text())["library"]
+    prefix = f"targe_{lib}__"
+    return sorted(name[len(prefix):] for name in library["cells"] if name != library.get("tap"))
 
 
 def model(a, b, sub):

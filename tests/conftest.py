@@ -18,7 +18,7 @@ from targe import build, rules, template  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 RULES = ROOT / "rules" / "sky130.toml"
 T8 = ROOT / "templates" / "t8.toml"
-CELLS = ("inv_1", "tap_1", "cpl_xor2_1")
+CELLS = ("inv_1", "tap_1", "cpl_xor2_1", "drd_fa_1")
 DELETE = object()   # an edit value that removes the key
 
 

@@ -333,10 +333,10 @@ def test_met1_area(R, t8, w, h, ok):
     r, cell = _probe(R, t8)
     cell.add("met1", 1000, 1400, 1000 + w, 1400 + h, "S")
     if ok:
-        r.check_met1_area(cell)
+        r.check_area(cell, "met1")
     else:
         with pytest.raises(DrawError, match=r"holds 0\.08295 um\^2, under 0\.083 um\^2 \(m1\.6"):
-            r.check_met1_area(cell)
+            r.check_area(cell, "met1")
 
 
 def test_met1_area_counts_a_piece_whole(R, t8):
@@ -344,10 +344,10 @@ def test_met1_area_counts_a_piece_whole(R, t8):
     r, cell = _probe(R, t8)
     cell.add("met1", 1000, 1400, 1300, 1540, "S")
     cell.add("met1", 1300, 1400, 1600, 1540, "S")
-    r.check_met1_area(cell)
+    r.check_area(cell, "met1")
     cell.add("met1", 1800, 1400, 2000, 1540, "T")
     with pytest.raises(DrawError, match="met1 of T"):
-        r.check_met1_area(cell)
+        r.check_area(cell, "met1")
 
 
 # -- remap: each layer is assigned on its own -----------------------------------------------------

@@ -86,7 +86,7 @@ def mismatches(results):
 def test_slice_uses_every_row_cell(lib):
     text = slice_gen.netlist(lib)
     used = set(re.findall(rf"^\s*targe_{lib}__(\w+) ", text, re.M))
-    assert used == set(slice_gen.row_cells())
+    assert used == set(slice_gen.row_cells(lib))
     assert f"module slice_{lib} " in text
 
 

@@ -17,7 +17,9 @@ from targe.layers import LAYERS
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 TLEF = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 PINS = {"inv_1": {"A", "Y", "VPWR", "VGND", "VPB", "VNB"}, "tap_1": {"VPWR", "VGND"},
-        "cpl_xor2_1": {"A", "A_N", "B", "B_N", "X", "X_N", "VPWR", "VGND", "VPB", "VNB"}}
+        "cpl_xor2_1": {"A", "A_N", "B", "B_N", "X", "X_N", "VPWR", "VGND", "VPB", "VNB"},
+        "drd_fa_1": {"A", "A_N", "B", "B_N", "CI", "CI_N", "CLK", "CO", "CO_N", "S", "S_N", "VPWR", "VGND",
+                     "VPB", "VNB"}}
 
 
 # -- GDS -------------------------------------------------------------------------------------------

@@ -10,6 +10,8 @@ template's tracks and bands (fixed in y):
 - wires on li1 or met1: vertical on a column between anchors, horizontal on a track between
   columns; each end of a met1 wire lands on li1 of its net at its column and track (render() puts
   an mcon there) or on another met1 wire of its net;
+- met2 wires, horizontal on a track only: each end lands on met1 of its net through a via, at a
+  column where no mcon stands;
 - poly contacts on a column in the channel, poly links from a gate column to a contact column;
 - pins on a column (x on the pin grid) and a track, each over a wire, contacted region or poly
   contact of its own net.
@@ -20,7 +22,7 @@ from dataclasses import asdict, dataclass, field
 
 from .errors import DrawError
 
-WIRE_LAYERS = ("li1", "met1")   # the layers render() can space and draw wires on
+WIRE_LAYERS = ("li1", "met1", "met2")   # the layers render() can space and draw wires on
 
 
 @dataclass
@@ -162,6 +164,9 @@ class Stick:
                                 f"{', '.join(WIRE_LAYERS)}", item=self.cell)
         for w in self.vwires:
             self.index(w.col)
+            if w.layer == "met2":
+                raise DrawError(f"met2 wire of {w.net} on {w.col} is vertical: met2 runs along a track",
+                                item=self.cell)
             if w.layer == "met1":
                 for end in w.ends:
                     if end != "rail" and not end.startswith("track:"):

@@ -40,9 +40,10 @@ _pair("met1", "met1", "met1.space")
 _pair("via", "via", "via.space")
 _pair("met2", "met2", "met2.space")
 
-# An mcon never overlaps a licon1, because Magic's .mag has no type for a contact stacked on another
-# on the locali plane; no rule spaces them further.
-_APART = {("mcon", "dcon"), ("dcon", "mcon"), ("mcon", "pcon"), ("pcon", "mcon")}
+# An mcon never overlaps a licon1, nor a via an mcon, because Magic's .mag has no type for a contact
+# stacked on another; no rule spaces them further.
+_APART = {("mcon", "dcon"), ("dcon", "mcon"), ("mcon", "pcon"), ("pcon", "mcon"), ("mcon", "via"),
+          ("via", "mcon")}
 
 DRAWN = {"ndiff": "diff", "pdiff": "diff", "ptap": "tap", "ntap": "tap", "poly": "poly",
          "dcon": "licon1", "pcon": "licon1", "li1": "li1", "mcon": "mcon", "met1": "met1",
@@ -50,7 +51,7 @@ DRAWN = {"ndiff": "diff", "pdiff": "diff", "ptap": "tap", "ntap": "tap", "poly":
 MERGING = ("poly", "li1", "met1", "met2")   # same-net shapes on these may touch and merge
 # Owners whose features are spaced from one another; a strip's own features are placed by the
 # strip's constraints instead.
-SPACED_OWNERS = ("li", "poly", "gate", "met1", "mcon")
+SPACED_OWNERS = ("li", "poly", "gate", "met1", "mcon", "met2", "via")
 
 
 def rules_used():
@@ -62,7 +63,9 @@ def rules_used():
               "licon.poly_enclosure", "licon.poly_enclosure_end", "licon.gate_space", "li1.width",
               "li1.licon_enclosure_end", "poly.endcap", "poly.space", "diff.gate_overhang",
               "mcon.size", "finger.nfet_min", "finger.pfet_min", "finger.nfet_01v8_min",
-              "met1.width", "met1.space", "met1.mcon_enclosure", "met1.mcon_enclosure_end", "met1.area"}
+              "met1.width", "met1.space", "met1.mcon_enclosure", "met1.mcon_enclosure_end", "met1.area",
+              "via.size", "via.met1_enclosure", "via.met1_enclosure_end", "met2.width",
+              "met2.via_enclosure", "met2.via_enclosure_end", "met2.area"}
     return sorted(names)
 
 
@@ -252,6 +255,8 @@ class Renderer:
             self.add(cls="li1", x0=-lw, x1=lw, y0=y - lw, y1=y + lw, net=p.net, owner="li", col=p.col)
         if any(w.layer == "met1" for w in s.vwires + s.hwires):
             self.metal1()
+        if any(w.layer == "met2" for w in s.hwires):
+            self.metal2()
 
     def metal1(self):
         """met1 wires, and at each end an mcon where it lands on li1 of its net (with its met1 pad,
@@ -282,6 +287,34 @@ class Renderer:
         for (col, track, net), (way, wire) in sites.items():
             self.land(col, track, net, way, wire, own)
 
+    def metal2(self):
+        """met2 wires along their tracks, and a via with its met1 and met2 pads at each end, on
+        met1 of the net (never on an mcon: the via stands beside it)."""
+        s, t, R = self.s, self.t, self.R
+        half = R.nm("met2.width") // 2
+        ends = {}
+        for w in s.hwires:
+            if w.layer != "met2":
+                continue
+            y = t.track(w.track).y
+            self.add(cls="met2", x0=-half, x1=half, y0=y - half, y1=y + half, net=w.net, owner="met2",
+                     span=tuple(w.cols))
+            for col in w.cols:
+                ends.setdefault((col, w.track, w.net), y)
+        hv = R.nm("via.size") // 2
+        for (col, track, net), y in ends.items():
+            met1 = self._over("met1", net, col, y, y, 0)
+            if not met1:
+                raise DrawError(f"met2 wire of {net} ends on column {col}, track {track} over no met1 "
+                                f"of {net}", item=s.cell)
+            if not any(f.col for f in met1):
+                self.mcon_spans.append((col, met1[0].span))
+            self.add(cls="via", x0=-hv, x1=hv, y0=y - hv, y1=y + hv, net=net, owner="via", col=col)
+            for cls, enc, end in (("met1", "via.met1_enclosure", "via.met1_enclosure_end"),
+                                  ("met2", "met2.via_enclosure", "met2.via_enclosure_end")):
+                px, py = hv + R.nm(end), hv + R.nm(enc)
+                self.add(cls=cls, x0=-px, x1=px, y0=y - py, y1=y + py, net=net, owner=cls, col=col)
+
     def _over(self, cls, net, col, y0, y1, half):
         """Features of a class and net that cover the square of a column from y0 to y1."""
         idx = self.s.index
@@ -290,20 +323,17 @@ class Renderer:
                      else idx(f.span[0]) <= idx(col) <= idx(f.span[1]))]
 
     def land(self, col, track, net, way, wire, own):
-        """One met1 wire end at (col, track): an mcon on li1 of the net, or a join to another met1
-        wire of the net; else a DrawError. ct.4 asks no more of li1 than to cover the mcon, and the
+        """One met1 wire end at (col, track): an mcon on li1 of the net where no licon1 lies under
+        it, or a join to another met1 wire of the net, or a via where a met2 wire of the net ends
+        there; else a DrawError. ct.4 asks no more of li1 than to cover the mcon, and the
         mcon is exactly as wide as an li1 wire (ct.1, li.1)."""
         R, s = self.R, self.s
         hm = R.nm("mcon.size") // 2
         y = self.t.track(track).y
         li1 = self._over("li1", net, col, y - hm, y + hm, hm)
-        if li1:
-            cuts = [f for f in self.features if f.cls in ("dcon", "pcon") and f.col == col
-                    and f.y0 < y + hm and y - hm < f.y1]
-            if cuts:
-                raise DrawError(f"the mcon of {net} on column {col}, track {track} would stand on "
-                                f"{cuts[0].name}; end the wire where li1 of {net} holds no contact",
-                                item=s.cell)
+        cuts = [f for f in self.features if f.cls in ("dcon", "pcon") and f.col == col
+                and f.y0 < y + hm and y - hm < f.y1] if li1 else []
+        if li1 and not cuts:
             if not any(f.col for f in li1):
                 self.mcon_spans.append((col, li1[0].span))
             enc, end = R.nm("met1.mcon_enclosure"), R.nm("met1.mcon_enclosure_end")
@@ -314,6 +344,13 @@ class Renderer:
         half = R.nm("met1.width") // 2
         met1 = [f for f in self._over("met1", net, col, y - half, y + half, half)
                 if f is not wire and any(f is o for o in own)]
+        via = any(w.layer == "met2" and w.net == net and w.track == track and col in w.cols for w in s.hwires)
+        if not met1 and via:
+            return
+        if not met1 and cuts:
+            raise DrawError(f"the mcon of {net} on column {col}, track {track} would stand on "
+                            f"{cuts[0].name}; end the wire where li1 of {net} holds no contact",
+                            item=s.cell)
         if not met1:
             raise DrawError(f"met1 wire of {net} ends on column {col}, track {track} over no li1 and no "
                             f"other met1 wire of {net}", item=s.cell)
@@ -549,10 +586,14 @@ class Renderer:
             y = t.track(p.track).y
             cell.add("li1.pin", x(p.col) - lw, y - lw, x(p.col) + lw, y + lw, p.net)
             cell.label("li1.label", p.net, x(p.col), y)
+        for layer in ("met1", "met2"):
+            _fill_gaps(cell, layer, R.nm(f"{layer}.space"), R.nm(f"{layer}.width"))
         self.check_rails(cell)
         if any(r.x1 - r.x0 < width for r in cell.on("met1")):
             self.check_mcons(cell)
-            self.check_met1_area(cell)
+            self.check_area(cell, "met1")
+        if cell.on("met2"):
+            self.check_area(cell, "met2")
         return cell
 
     def check_rails(self, cell):
@@ -602,17 +643,36 @@ class Renderer:
                                 f"on its better pair of sides, under {R.cite('met1.mcon_enclosure_end')}",
                                 item=name)
 
-    def check_met1_area(self, cell):
-        """Each piece of met1 off the rails holds at least m1.6."""
-        rule = self.R.get("met1.area")
-        for piece in _pieces(cell.on("met1")):
+    def check_area(self, cell, layer):
+        """Each piece of met1 off the rails holds at least m1.6, and of met2 m2.6."""
+        rule = self.R.get(f"{layer}.area")
+        for piece in _pieces(cell.on(layer)):
             if any(r.x1 - r.x0 == cell.width for r in piece):
                 continue
             area = _area(piece)
             if area < rule.value * 1e6 - 1e-6:
                 r = piece[0]
-                raise DrawError(f"met1 of {r.net} at ({r.x0}, {r.y0}) nm holds {area / 1e6:.5f} um^2, under "
+                raise DrawError(f"{layer} of {r.net} at ({r.x0}, {r.y0}) nm holds {area / 1e6:.5f} um^2, under "
                                 f"{rule.value} um^2 ({rule.rule}, {rule.source})", item=self.s.cell)
+
+
+def _fill_gaps(cell, layer, space, width):
+    """Two shapes of one net on a metal layer that face each other closer than its spacing (a via
+    pad over an mcon pad on one column, say) are joined over their common span, so that no notch
+    is left between them. The filler reaches into both shapes far enough to be a whole wire wide."""
+    rects = [r for r in cell.on(layer) if r.net and r.x1 - r.x0 < cell.width]
+    for i, a in enumerate(rects):
+        for b in rects[i + 1:]:
+            if a.net != b.net:
+                continue
+            x0, x1 = max(a.x0, b.x0), min(a.x1, b.x1)
+            y0, y1 = max(a.y0, b.y0), min(a.y1, b.y1)
+            if x1 > x0 and 0 < y0 - y1 < space:
+                grow = max(0, math.ceil((width - (y0 - y1)) / 10) * 5)
+                cell.add(layer, x0, y1 - grow, x1, y0 + grow, a.net)
+            elif y1 > y0 and 0 < x0 - x1 < space:
+                grow = max(0, math.ceil((width - (x0 - x1)) / 10) * 5)
+                cell.add(layer, x1 - grow, y0, x0 + grow, y1, a.net)
 
 
 def _pieces(rects):

@@ -105,6 +105,7 @@ def refold(stick, source_devices, target_devices):
     # Drop the columns no strip uses any more, and what stood on them alone.
     used = {it.col for st in s.strips for it in st.items}
     gone = {c for c in dropped_cols if c not in used}
+    _relink(s, gone)
     s.vwires = [w for w in s.vwires if w.col not in gone]
     s.hwires = [w for w in s.hwires if not set(w.cols) & gone]
     s.polylinks = [p for p in s.polylinks if not set(p.cols) & gone]
@@ -115,6 +116,24 @@ def refold(stick, source_devices, target_devices):
     s.columns = [c for c in s.columns if c not in gone]
     _reanchor(s, removed)
     return s.validate()
+
+
+def _relink(s, gone):
+    """Poly links that ran through a removed gate column: the columns they joined there are
+    joined to one another, so that a kept finger still reaches its poly contact."""
+    gates = {(it.col, it.device) for st in s.strips for it in st.items if isinstance(it, Gate)}
+    gate_cols = {col for col, _ in gates}
+    for col in sorted(gone, key=s.index):
+        ends = {}
+        for p in s.polylinks:
+            if col in p.cols:
+                other = p.cols[1] if p.cols[0] == col else p.cols[0]
+                if other not in gone:
+                    ends.setdefault(p.net, []).append(other)
+        for net, others in ends.items():
+            others = sorted(set(others), key=s.index)
+            for a, b in zip(others, others[1:]):
+                s.polylink(net, *((a, b) if a in gate_cols else (b, a)))
 
 
 def _reanchor(s, removed):
