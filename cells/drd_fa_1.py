@@ -87,29 +87,37 @@ def u(col, net):
     return region(col, net, contact=False)
 
 
+def output_stage(h, node, out, k, cols, strips):
+    """A node's output inverter (two pfet fingers), its keeper and its precharge pfet."""
+    contact, v0, g0, o, g1, v1, v1k, out_contact, gk, drain, gp, v2, clk = cols
+    n_strip, p_strip, k_strip = strips
+    h.strip(n_strip, "N", [region(o, out), gate(g1, f"XNI{k}"), region(v1, "VGND")])
+    h.strip(p_strip, "P", [region(v0, "VPWR"), gate(g0, f"XPI{k}"), region(o, out), gate(g1, f"XPI{k}"),
+                           region(v1, "VPWR")])
+    h.strip(k_strip, "P", [region(v1k, "VPWR"), gate(gk, f"XPK{k}"), region(drain, node), gate(gp, f"XPP{k}"),
+                           region(v2, "VPWR")])
+    for col, strip in ((v0, p_strip), (v1, p_strip), (v1, n_strip), (v1k, k_strip), (v2, k_strip)):
+        h.vwire("VGND" if strip == n_strip else "VPWR", col, "rail", f"strip:{strip}")
+    h.polycon(node, contact)
+    h.polylink(node, g0, contact)
+    h.polylink(node, g1, g0)
+    h.vwire(out, o, f"strip:{n_strip}", f"strip:{p_strip}")
+    h.pin(out, o, "ch")
+    h.polycon(out, out_contact)
+    h.polylink(out, gk, out_contact)
+    h.hwire(out, "ch", o, out_contact)
+    h.polycon("CLK", clk)
+    h.polylink("CLK", gp, clk)
+    h.vwire("CLK", clk, "polycon", "track:p1")
+
+
 def half():
     h = Half()
 
     # S inverter, keeper and precharge of ds
     h.col("cds", "v0", "gi0", "so", "gi1", "v1", "v1k", "ccs", "gk", "od", "jds", "gp", "v2", "cck0")
-    h.strip("si_n", "N", [region("so", "S"), gate("gi1", "XNI2"), region("v1", "VGND")])
-    h.strip("si_p", "P", [region("v0", "VPWR"), gate("gi0", "XPI2"), region("so", "S"), gate("gi1", "XPI2"),
-                          region("v1", "VPWR")])
-    h.strip("k_p", "P", [region("v1k", "VPWR"), gate("gk", "XPK2"), region("od", "ds"), gate("gp", "XPP2"),
-                         region("v2", "VPWR")])
-    for col, strip in (("v0", "si_p"), ("v1", "si_p"), ("v1", "si_n"), ("v1k", "k_p"), ("v2", "k_p")):
-        h.vwire("VGND" if strip.endswith("_n") else "VPWR", col, "rail", f"strip:{strip}")
-    h.polycon("ds", "cds")
-    h.polylink("ds", "gi0", "cds")
-    h.polylink("ds", "gi1", "gi0")
-    h.vwire("S", "so", "strip:si_n", "strip:si_p")
-    h.pin("S", "so", "ch")
-    h.polycon("S", "ccs")
-    h.polylink("S", "gk", "ccs")
-    h.hwire("S", "ch", "so", "ccs")
-    h.polycon("CLK", "cck0")
-    h.polylink("CLK", "gp", "cck0")
-    h.vwire("CLK", "cck0", "polycon", "track:p1")
+    output_stage(h, "ds", "S", 2, ("cds", "v0", "gi0", "so", "gi1", "v1", "v1k", "ccs", "gk", "od", "gp", "v2",
+                                   "cck0"), ("si_n", "si_p", "k_p"))
 
     # ds joins the inverter's gate and the tree's first region on met1 p0, and leaves on met2 p0
     h.vwire("ds", "cds", "polycon", "track:p0")
@@ -192,27 +200,11 @@ def half():
 
 
 def centre(h):
-    """The CO inverter with dc's keeper and precharge pfet, drawn as the outer zone is, and the
-    tap of CO onto its met2 track (OUT)."""
+    """The CO inverter with dc's keeper and precharge pfet, and the tap of CO onto its met2 track
+    (OUT)."""
     h.col("cdc", "c0", "cg2", "co", "cg3", "c1", "c1k", "cco", "jco", "cg1", "cd", "jdc2", "cg0", "c2", "cck1")
-    h.strip("ci_n", "N", [region("co", "CO"), gate("cg3", "XNI0"), region("c1", "VGND")])
-    h.strip("ci_p", "P", [region("c0", "VPWR"), gate("cg2", "XPI0"), region("co", "CO"), gate("cg3", "XPI0"),
-                          region("c1", "VPWR")])
-    h.strip("ck_p", "P", [region("c1k", "VPWR"), gate("cg1", "XPK0"), region("cd", "dc"), gate("cg0", "XPP0"),
-                          region("c2", "VPWR")])
-    for col, strip in (("c0", "ci_p"), ("c1", "ci_p"), ("c1", "ci_n"), ("c1k", "ck_p"), ("c2", "ck_p")):
-        h.vwire("VGND" if strip.endswith("_n") else "VPWR", col, "rail", f"strip:{strip}")
-    h.polycon("dc", "cdc")
-    h.polylink("dc", "cg2", "cdc")
-    h.polylink("dc", "cg3", "cg2")
-    h.vwire("CO", "co", "strip:ci_n", "strip:ci_p")
-    h.pin("CO", "co", "ch")
-    h.polycon("CO", "cco")
-    h.polylink("CO", "cg1", "cco")
-    h.hwire("CO", "ch", "co", "cco")
-    h.polycon("CLK", "cck1")
-    h.polylink("CLK", "cg0", "cck1")
-    h.vwire("CLK", "cck1", "polycon", "track:p1")
+    output_stage(h, "dc", "CO", 0, ("cdc", "c0", "cg2", "co", "cg3", "c1", "c1k", "cco", "cg1", "cd", "cg0", "c2",
+                                    "cck1"), ("ci_n", "ci_p", "ck_p"))
 
     # dc: the inverter's gate on met1 p0 down to the pfets' drain, which meets met2 ch
     h.vwire("dc", "cdc", "polycon", "track:p0")

@@ -6,7 +6,9 @@
 * half of the cell reads one rail of every pair. Every branch has its own clocked foot. A
 * cross-coupled pfet pair on each pair of nodes recharges one node when the other falls (static
 * evaluation), and each node has a keeper from its own output. Keeper and cross-coupled pfets are
-* 0.70 um long to stay weak against the stacks (studies/drd_fa_1_sizing).
+* 0.70 um long to stay weak against the stacks: a DC run at ss of a four-high stack of 0.55 um
+* nfets against both pfets, both on, leaves the node at 0.26 V with 0.70 um pfets and at 1.33 V
+* with 0.15 um ones.
 .subckt drd_fa_1 A A_N B B_N CI CI_N CLK CO CO_N S S_N VGND VNB VPB VPWR
 * CO: dc falls on A.B + A.CI + B.CI
 XNC0 dc A x VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
