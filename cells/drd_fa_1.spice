@@ -5,66 +5,66 @@
 * A.B.CI + CO_N.(A + B + CI) and dsn (S_N) from the same in the other rails with CO, so that each
 * half of the cell reads one rail of every pair. Every branch has its own clocked foot. A
 * cross-coupled pfet pair on each pair of nodes recharges one node when the other falls (static
-* evaluation), and each node has a keeper from its own output. Keeper and cross-coupled pfets are
-* 0.70 um long to stay weak against the stacks: a DC run at ss of a four-high stack of 0.55 um
-* nfets against both pfets, both on, leaves the node at 0.26 V with 0.70 um pfets and at 1.33 V
-* with 0.15 um ones.
+* evaluation), and each node has a keeper from its own output. Tree nfets of 0.58 um (one finger
+* in either template) and keeper and cross-coupled pfets of 0.42/0.50 um were chosen by simulating
+* this schematic at tt and ss against the noise margin, floating pair, static evaluation and
+* precharge width benches (studies/drd_fa_1_sizing).
 .subckt drd_fa_1 A A_N B B_N CI CI_N CLK CO CO_N S S_N VGND VNB VPB VPWR
 * CO: dc falls on A.B + A.CI + B.CI
-XNC0 dc A x VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNC1 x B fa VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNF0 fa CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNC2 x CI fb VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNF1 fb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNC3 dc B x3 VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNC4 x3 CI fc VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNF2 fc CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
+XNC0 dc A x VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNC1 x B fa VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNF0 fa CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNC2 x CI fb VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNF1 fb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNC3 dc B x3 VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNC4 x3 CI fc VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNF2 fc CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
 * S: ds falls on A.B.CI + CO_N.(A + B + CI)
-XNS0 ds A y1 VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNS1 y1 B y2 VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNS2 y2 CI fd VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNF3 fd CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNS3 ds CO_N w VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNS4 w A fe VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNF4 fe CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNS5 w B ff VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNF5 ff CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNS6 w CI fg VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNF6 fg CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
+XNS0 ds A y1 VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS1 y1 B y2 VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS2 y2 CI fd VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNF3 fd CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS3 ds CO_N w VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS4 w A fe VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNF4 fe CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS5 w B ff VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNF5 ff CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS6 w CI fg VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNF6 fg CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
 * CO_N: dcn falls on A_N.B_N + A_N.CI_N + B_N.CI_N
-XNC5 dcn A_N xn VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNC6 xn B_N fan VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNF7 fan CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNC7 xn CI_N fbn VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNF8 fbn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNC8 dcn B_N x3n VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNC9 x3n CI_N fcn VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNF9 fcn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
+XNC5 dcn A_N xn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNC6 xn B_N fan VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNF7 fan CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNC7 xn CI_N fbn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNF8 fbn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNC8 dcn B_N x3n VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNC9 x3n CI_N fcn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNF9 fcn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
 * S_N: dsn falls on A_N.B_N.CI_N + CO.(A_N + B_N + CI_N)
-XNS7 dsn A_N y1n VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNS8 y1n B_N y2n VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNS9 y2n CI_N fdn VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNF10 fdn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNS10 dsn CO wn VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNS11 wn A_N fen VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNF11 fen CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNS12 wn B_N ffn VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNF12 ffn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNS13 wn CI_N fgn VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
-XNF13 fgn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
+XNS7 dsn A_N y1n VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS8 y1n B_N y2n VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS9 y2n CI_N fdn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNF10 fdn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS10 dsn CO wn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS11 wn A_N fen VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNF11 fen CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS12 wn B_N ffn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNF12 ffn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS13 wn CI_N fgn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNF13 fgn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
 * precharge, cross-coupled pair and own-output keeper of each node
 XPP0 dc CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1
-XPX0 dc dcn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.70 m=1
-XPK0 dc CO VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.70 m=1
+XPX0 dc dcn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 m=1
+XPK0 dc CO VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 m=1
 XPP1 dcn CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1
-XPX1 dcn dc VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.70 m=1
-XPK1 dcn CO_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.70 m=1
+XPX1 dcn dc VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 m=1
+XPK1 dcn CO_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 m=1
 XPP2 ds CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1
-XPX2 ds dsn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.70 m=1
-XPK2 ds S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.70 m=1
+XPX2 ds dsn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 m=1
+XPK2 ds S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 m=1
 XPP3 dsn CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1
-XPX3 dsn ds VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.70 m=1
-XPK3 dsn S_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.70 m=1
+XPX3 dsn ds VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 m=1
+XPK3 dsn S_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 m=1
 * output inverters
 XNI0 CO dc VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1
 XPI0 CO dc VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2
