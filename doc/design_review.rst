@@ -5,8 +5,8 @@ Every finding of the design reviews and of building the project, with the case t
 much it matters, what was done, and the test or run that covers it now. R1 to R11 come from the
 design review's first round, R12 to R16 were found while building, S1 to S5 are the cases of the
 second review of the plan, R17 to R21 the review of the turn-2 changes, R22 to R40 the repairs
-that held-out cells, bad inputs and a mutation draw asked for, and R41 on what the first dual-rail
-cell showed. Tests are pytest's
+that held-out cells, bad inputs and a mutation draw asked for, R41 to R43 on what the first
+dual-rail cell showed, and R44 on the first domino cell's characterisation. Tests are pytest's
 (``tests/FILE::TEST``); sign-off means ``signoff run`` on both libraries as ``make check`` runs it.
 A row whose part is not built yet names its row of signoff/pending.
 
@@ -122,17 +122,20 @@ is unclear or a file left behind.
      - A precharge-width search passes with no precharge.
      - high
      - Every output within 10 % of low before CLK rises, at the greatest load.
-     - not built: plan:spec:precharge
+     - min_pulse_width_low: test_domino.py::test_the_ideal_low_pulse_beside_the_closed_form,
+       test_the_adders_low_pulse_beside_a_hand_estimate; the spec row: plan:spec:precharge
    * - S3
      - No setup check of domino inputs at CLK rise.
      - medium
      - Setup of each input's fall to CLK rise.
-     - not built: plan:view:domino_setup
+     - test_domino.py::test_the_ideal_setup_and_hold_beside_the_closed_form,
+       test_the_adders_hold_and_setup_are_their_edges
    * - S4
      - Only slowest delays kept, so a hold race is hidden.
      - high
      - The fastest side state of each CLK arc; hold on the routed slice.
-     - not built: plan:view:fastest_state, plan:block:hold
+     - test_domino.py::test_a_fastest_clock_figure_beside_a_second_simulation,
+       test_the_fastest_file_holds_each_clock_arcs_fastest_state; not built: plan:block:hold
    * - S5
      - A C2MOS latch without feedback loses its data.
      - high
@@ -149,7 +152,7 @@ is unclear or a file left behind.
      - Domino hold against CLK fall measures the bench.
      - medium
      - Hold of each input's high level after CLK rise.
-     - not built: plan:view:domino_liberty
+     - test_domino.py::test_the_adders_hold_and_setup_are_their_edges
    * - R19
      - An own-output keeper alone fails static evaluation.
      - high
@@ -159,7 +162,7 @@ is unclear or a file left behind.
      - min_pulse_width_low has no independent check.
      - medium
      - Defined at the output's max_capacitance and compared with an RC estimate.
-     - not built: plan:view:domino_liberty
+     - test_domino.py::test_the_adders_low_pulse_beside_a_hand_estimate
    * - R21
      - Domino cells characterised before they are sized.
      - medium
@@ -282,3 +285,10 @@ is unclear or a file left behind.
      - medium
      - Edges 1 ns apart; a crossing before its input edge prints no figure, so the row fails.
      - benches/cpl_xor2_1_skew_t8.sp and _t7.sp through sign-off
+   * - R44
+     - ngspice echoes a search's last values to six digits, so a window with unround ends gave a
+       last step that the halving check refused.
+     - medium
+     - Each value is taken back to the step of the window that it stands for, within the echo's
+       precision, and a passing value on the failing side is refused.
+     - test_domino.py::test_a_search_value_echoed_to_six_digits_is_taken_back_to_its_step

@@ -397,8 +397,11 @@ def test_a_search_window_that_is_empty_fails():
     (dict(lo_ok=0.5), "not a pass or a fail"), (dict(steps=5), "halved 5 times, not 6"),
     (dict(passing=3e-9), "not a halving"), (dict(failing=0.5e-9), "not a halving")])
 def test_a_garbled_search_line_fails(edit, words):
-    good = dict(lo_ok=0.0, hi_ok=1.0, passing=0.7e-9, failing=0.7e-9 - 1.9e-9 / 64, steps=6)
-    assert search.from_session(good, 0.1e-9, 2e-9, 6, cell=CELL, corner="tt", point="p").passing == 0.7e-9
+    # the last step of a bisection of 0.1 .. 2 ns: the 20th and 19th of 64
+    step = 1.9e-9 / 64
+    good = dict(lo_ok=0.0, hi_ok=1.0, passing=0.1e-9 + 20 * step, failing=0.1e-9 + 19 * step, steps=6)
+    assert search.from_session(good, 0.1e-9, 2e-9, 6, cell=CELL, corner="tt", point="p").passing == \
+        pytest.approx(0.1e-9 + 20 * step, rel=1e-12)
     with pytest.raises(CharError, match=words):
         search.from_session(good | edit, 0.1e-9, 2e-9, 6, cell=CELL, corner="tt", point="p")
 

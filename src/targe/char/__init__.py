@@ -9,6 +9,7 @@ measurements read back, and the results that the Liberty writer (liberty.py) tur
     ngspice.py   one ngspice run in its own folder; a failure or an unparsed line is a CharError
     search.py    the bracket-checked bisection for setup, hold and pulse widths
     runner.py    the jobs, the worker pool and the results
+    domino.py    a domino cell's setup, hold and precharge searches, and its fastest clock states
     budget.py    the budget in simulated points, by class of cell
     liberty.py   the Liberty writer (and a reader for the views it feeds)
 """

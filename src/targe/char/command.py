@@ -1,13 +1,15 @@
 """`targe char LIB... [--corner C]...` and `targe views LIB...`: what the command line runs.
 
 char characterises every corner asked for (all of the library's by default) in one pool, then
-writes one Liberty per corner; views writes each cell's Verilog from the typical corner's Liberty.
-Every library's files are made in memory first, so a failure leaves no half-written set.
+writes one Liberty per corner, and beside it, where the library has domino cells, the fastest side
+state of their clock arcs (LIBERTY_NAME.fastest.json); views writes each cell's Verilog from the
+typical corner's Liberty. Every library's files are made in memory first, so a failure leaves no
+half-written set.
 """
 
 from ..build import header
 from ..io.spice import atomic_write
-from . import grid, liberty, library, runner
+from . import domino, grid, liberty, library, runner
 
 
 def char(keys, corners=None, out="build", root=None):
@@ -19,8 +21,11 @@ def char(keys, corners=None, out="build", root=None):
         areas = {c: _area(lib, c) for c in lib.cells}
         for (key, cname), r in res.items():
             if key == lib.key:
-                texts[lib.liberty_path(out, lib.corner(cname))] = liberty.text(
-                    r, areas, header(f"targe char {lib.key} --corner {cname}"))
+                path = lib.liberty_path(out, lib.corner(cname))
+                texts[path] = liberty.text(r, areas, header(f"targe char {lib.key} --corner {cname}"))
+                fast = domino.fastest_text(r)
+                if fast:
+                    texts[path.with_suffix(".fastest.json")] = fast
     for path, text in texts.items():
         atomic_write(path, text)
         print(path)

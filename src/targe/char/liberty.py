@@ -11,6 +11,12 @@ An arc whose sense depends on the side inputs is written as one timing group (an
 group) for each sense, as the kit writes its xor2, each with a `when` over the side pins and the
 same condition as sdf_cond in the Verilog form that the specify block's `if` uses.
 
+A domino cell's clock pin is a clock with its min_pulse_width_low. Its arc to each output is one
+positive-unate group: cell_rise is the evaluation, cell_fall the precharge. A data input's arcs
+have output-rise tables only, since an input only rises while the clock is high. Each data input
+has a setup_rising and a hold_rising group on the clock, each a fall_constraint over constrained
+(data) slew by related (clock) slew.
+
 read() parses a Liberty file into groups, for the Verilog writer and the tests.
 """
 import math
@@ -25,6 +31,11 @@ BIAS_OF = {"power": "nwell", "ground": "pwell"}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWERS = ("rise_power", "fall_power")
 SENSES = ("positive_unate", "negative_unate")
+CONSTRAINTS = ("setup_rising", "hold_rising")
+
+
+def _edge_tables(edges):
+    return [f"cell_{d}" for d in edges] + [f"{d}_transition" for d in edges], [f"{d}_power" for d in edges]
 
 
 class LibertyError(CharError):
@@ -133,7 +144,15 @@ def _check_cell(name, cell, areas):
     for true, comp in pairs.items():
         if true not in inputs or comp != f"{true}_N" or comp not in inputs:
             raise _bad(f"pair {true}, {comp} is not two inputs P and P_N", name)
-    spec = logic.CellSpec(name, cell.get("kind", ""), dict(ports), trees, pairs=dict(pairs))
+    clock, rails = cell.get("clock"), cell.get("rails", {})
+    if cell.get("kind") == "domino" or clock is not None:
+        if clock not in inputs or cell.get("kind") != "domino":
+            raise _bad(f"a domino cell's clock {clock!r} is not one of its inputs", name)
+        if not isinstance(rails, dict) or any(t not in inputs or c != f"{t}_N" or c not in inputs
+                                              for t, c in rails.items()):
+            raise _bad(f"rails {rails!r} are not pairs of inputs P and P_N", name)
+    spec = logic.CellSpec(name, cell.get("kind", ""), dict(ports), trees, pairs=dict(pairs), clock=clock,
+                          rails=dict(rails) if clock else {})
     leak = cell["leakage"]
     if not isinstance(leak, list) or not leak:
         raise _bad("no leakage state", name)
@@ -160,7 +179,7 @@ def _check_cell(name, cell, areas):
     arcs = cell["arcs"]
     if not isinstance(arcs, list):
         raise _bad("arcs is not a list", name)
-    expected = {(x.related, x.output, x.when): x.sense for x in spec.arcs()}
+    expected = {(x.related, x.output, x.when): x for x in spec.arcs()}
     seen = set()
     for a in arcs:
         if not isinstance(a, dict):
@@ -177,16 +196,51 @@ def _check_cell(name, cell, areas):
         if (rel, out, when) not in expected:
             raise _bad(f"{what} is not an arc of the function", name)
         want = expected[(rel, out, when)]
-        if a["sense"] != want:
-            raise _bad(f"{what} is {a['sense']}, but the function makes it {want}", name)
+        if a["sense"] != want.sense:
+            raise _bad(f"{what} is {a['sense']}, but the function makes it {want.sense}", name)
         n1 = len(_index(a.get("index_1"), f"{what} index_1", name))
         n2 = len(_index(a.get("index_2"), f"{what} index_2", name))
-        for t in TABLES:
+        delays, powers = _edge_tables(want.edges)
+        for t in delays:
             _table(a.get(t), n1, n2, f"{what} {t}", name, positive=t.endswith("transition"))
-        for t in POWERS:
+        for t in powers:
             _table(a.get(t), n1, n2, f"{what} {t}", name)
+        extra = [t for t in TABLES + POWERS if t in a and t not in delays + powers]
+        if extra:
+            raise _bad(f"{what} has {', '.join(extra)}, an edge that its input cannot make", name)
     for rel, out, when in sorted(set(expected) - seen):
         raise _bad(f"no arc {rel} -> {out}{' when ' + when if when else ''}, which the function has", name)
+    if spec.domino:
+        _check_domino(name, cell, spec)
+
+
+def _check_domino(name, cell, spec):
+    found = cell.get("constraints")
+    if not isinstance(found, list):
+        raise _bad("no constraints", name)
+    seen = set()
+    for c in found:
+        if not isinstance(c, dict):
+            raise _bad("a constraint is not a table", name)
+        key = (c.get("pin"), c.get("timing_type"))
+        what = f"{key[1]} of {key[0]}"
+        if key[0] not in spec.data or key[1] not in CONSTRAINTS:
+            raise _bad(f"{what} is not a setup_rising or hold_rising of a data input", name)
+        if key in seen:
+            raise _bad(f"{what} is given twice", name)
+        seen.add(key)
+        if c.get("related") != spec.clock or c.get("edge") != "fall":
+            raise _bad(f"{what} must be the fall of its input against the rise of {spec.clock}", name)
+        n1 = len(_index(c.get("index_1"), f"{what} index_1", name))
+        n2 = len(_index(c.get("index_2"), f"{what} index_2", name))
+        _table(c.get("values"), n1, n2, f"{what} values", name)
+    for p in spec.data:
+        for kind in CONSTRAINTS:
+            if (p, kind) not in seen:
+                raise _bad(f"no {kind} of {p}", name)
+    pulse = cell.get("min_pulse_width_low")
+    _num(pulse.get("value_ns") if isinstance(pulse, dict) else None, f"min_pulse_width_low of {spec.clock}", name,
+         positive=True)
 
 
 def sdf_cond(when):
@@ -243,6 +297,13 @@ def text(results, areas, header=()):
             f'    operating_conditions ("{c["conditions"]}") {{', f"        voltage : {_f(vdd)};",
             "        process : 1.0000000000;", f"        temperature : {_f(c['temp'])};",
             '        tree_type : "balanced_tree";', "    }"]
+    checks = sorted({(len(c["index_1"]), len(c["index_2"])) for cell in cells.values()
+                     for c in cell.get("constraints", [])})
+    for n1, n2 in checks:
+        ph1, ph2 = ", ".join(str(i + 1) for i in range(n1)), ", ".join(str(i + 1) for i in range(n2))
+        out += [f'    lu_table_template ("constraint_{n1}_{n2}") {{',
+                '        variable_1 : "constrained_pin_transition";', '        variable_2 : "related_pin_transition";',
+                f'        index_1("{ph1}");', f'        index_2("{ph2}");', "    }"]
     shapes = sorted({(len(a["index_1"]), len(a["index_2"])) for cell in cells.values() for a in cell["arcs"]})
     for n1, n2 in shapes:
         ph1, ph2 = ", ".join(str(i + 1) for i in range(n1)), ", ".join(str(i + 1) for i in range(n2))
@@ -297,17 +358,29 @@ def _cell(name, cell, area):
         if bias:
             out.append(f'            related_bias_pin : "{bias[0]}";')
         out += [f'            voltage_name : "{p}";', "        }"]
+    clock = cell.get("clock")
     for p in sorted(q for q, k in ports.items() if k == "input"):
         v = cell["pins"][p]
         rise, fall = v["rise_capacitance_pf"], v["fall_capacitance_pf"]
         slews = [x for a in cell["arcs"] if a["related"] == p for x in a["index_1"]]
         out += [f'        pin ("{p}") {{', f"            capacitance : {_f(0.5 * (rise + fall))};",
-                '            clock : "false";', '            direction : "input";',
+                f'            clock : "{"true" if p == clock else "false"}";', '            direction : "input";',
                 f"            fall_capacitance : {_f(fall)};"]
         if slews:
             out.append(f"            max_transition : {_f(max(slews))};")
+        if p == clock:
+            out.append(f"            min_pulse_width_low : {_f(cell['min_pulse_width_low']['value_ns'])};")
         out += [f'            related_ground_pin : "{ground}";', f'            related_power_pin : "{power}";',
-                f"            rise_capacitance : {_f(rise)};", "        }"]
+                f"            rise_capacitance : {_f(rise)};"]
+        checks = sorted((c for c in cell.get("constraints", []) if c["pin"] == p),
+                        key=lambda c: CONSTRAINTS.index(c["timing_type"]))
+        for c in checks:
+            n1, n2 = len(c["index_1"]), len(c["index_2"])
+            out.append("            timing () {")
+            out += _tbl("fall_constraint", f"constraint_{n1}_{n2}", c["index_1"], c["index_2"], c["values"], " " * 16)
+            out += [f'                related_pin : "{c["related"]}";',
+                    f'                timing_type : "{c["timing_type"]}";', "            }"]
+        out.append("        }")
     for y in sorted(q for q, k in ports.items() if k == "output"):
         arcs = sorted((a for a in cell["arcs"] if a["output"] == y),
                       key=lambda a: (a["related"], SENSES.index(a["sense"]), a.get("when", "")))
@@ -316,7 +389,9 @@ def _cell(name, cell, area):
         for a in arcs:
             n1, n2 = len(a["index_1"]), len(a["index_2"])
             out.append("            internal_power () {")
-            out += _tbl("fall_power", f"power_outputs_{n1}_{n2}", a["index_1"], a["index_2"], a["fall_power"], " " * 16)
+            if "fall_power" in a:
+                out += _tbl("fall_power", f"power_outputs_{n1}_{n2}", a["index_1"], a["index_2"], a["fall_power"],
+                            " " * 16)
             out.append(f'                related_pin : "{a["related"]}";')
             out += _tbl("rise_power", f"power_outputs_{n1}_{n2}", a["index_1"], a["index_2"], a["rise_power"], " " * 16)
             if a.get("when"):
@@ -331,7 +406,8 @@ def _cell(name, cell, area):
             n1, n2 = len(a["index_1"]), len(a["index_2"])
             out.append("            timing () {")
             for t in ("cell_fall", "cell_rise", "fall_transition"):
-                out += _tbl(t, f"del_1_{n1}_{n2}", a["index_1"], a["index_2"], a[t], " " * 16)
+                if t in a:
+                    out += _tbl(t, f"del_1_{n1}_{n2}", a["index_1"], a["index_2"], a[t], " " * 16)
             out.append(f'                related_pin : "{a["related"]}";')
             out += _tbl("rise_transition", f"del_1_{n1}_{n2}", a["index_1"], a["index_2"], a["rise_transition"], " " * 16)
             if a.get("when"):

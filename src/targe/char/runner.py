@@ -17,6 +17,12 @@ the true rail's arcs, from which its partner's are written with the input edge r
              refineN the rows and columns added where a delay or slew table bends (grid.py), at
                      most refine_rounds runs of at most refine_most values per axis
 
+A domino cell's data rails are driven one at a time, and its clock is an input of its own: the
+clock's job raises the clock with the data set in each state and lowers it again (evaluation,
+then precharge), and keeps each arc's fastest side state beside its slowest; a data rail's job
+raises the rail while the clock is high, with output-rise tables only. Its setup, hold and
+precharge searches are jobs of their own (domino.py).
+
 Energies are worked out when every job is done (they need the static job's leakage): from the
 supplies over each edge's window, less each rising output's load C x vdd x its swing, less the
 leakage of the states before and after the 50 % crossing, shared equally among the outputs that
@@ -31,7 +37,7 @@ from pathlib import Path
 
 from . import CharError, budget, deck, grid, library, logic, ngspice
 from . import models as model_deck
-from .logic import pick_slowest
+from .logic import pick_fastest, pick_slowest
 
 
 def workers():
@@ -81,8 +87,16 @@ class Job:
         return out
 
     def moved(self, state):
-        """(output, its directions) of each output that this input moves in the side state."""
-        return [(a.output, out_dirs(a)) for a in self.arcs if state in a.states]
+        """(output, its directions) of each output that this input moves in the side state; None for
+        an input edge that has no table of the arc."""
+        return [(a.output, tuple(d if d in a.edges else None for d in out_dirs(a)))
+                for a in self.arcs if state in a.states]
+
+    @property
+    def fastest(self):
+        """A domino clock's arcs keep their fastest side state beside the slowest."""
+        spec = self.bench.spec
+        return spec.domino and self.arc == spec.clock
 
     def planned_runs(self):
         if not self.arcs:
@@ -94,19 +108,22 @@ class Job:
         spec = self.bench.spec
         if not self.arcs:
             return len(spec.states()) + len(spec.drivers)
-        return budget.group_points(self.s, len(self.states()), 2 * len(self.arcs))
+        kept = sum(len(a.edges) for a in self.arcs) * (2 if self.fastest else 1)
+        return budget.group_points(self.s, len(self.states()), kept)
 
     def _session(self, folder, name, sections, points_of):
         def describe(tag, k):
             pts = points_of.get(tag)
             if pts is None or k >= len(pts):
                 return f"{tag} {k}"
+            if isinstance(pts[k], str):
+                return f"{pts[k]} ({tag} {k})"
             sl, ld = pts[k]
             return f"slew {sl:g} ns, load {ld:g} pF ({tag} {k})"
         text = deck.deck(self.bench, f"targe char {self.cell} {self.arc} {name} at {self.corner.name} "
                          f"({self.corner.vdd:g} V, {self.corner.temp:g} C)", sections)
         r = ngspice.run(Path(folder) / name, text, sections, self.ident, describe)
-        self.runs.append((name, r.seconds, sum(x.count for x in sections)))
+        self.runs.append((name, r.seconds, sum(x.cost for x in sections)))
         return r.points
 
     def run(self, folder):
@@ -115,11 +132,29 @@ class Job:
             return self._static(folder)
         return self._input(folder)
 
+    def _transient(self, tag, related, moved, state, points, fall=False):
+        """The section that moves related at each point, by the cell's kind; with fall, a domino data
+        input falls again in the next precharge."""
+        spec, b = self.bench.spec, self.bench
+        if not spec.domino:
+            return deck.transient(b, tag, related, moved, state, points, self.s)
+        if related == spec.clock:
+            return deck.clock_transient(b, tag, moved, state, points, self.s)
+        lead = [self._lead(related, state, ld) for _, ld in points]
+        return deck.data_transient(b, tag, related, moved, state, points, self.s, lead, fall)
+
+    def _lead(self, related, state, load):
+        """Seconds from a domino clock's rise to its data input's: the outputs' settling window where
+        the clock alone raises one, else settle_ns for the dynamic nodes."""
+        if any(self.bench.spec.output_levels({**state, related: 0}).values()):
+            return deck.window(self.s, self.s.slews[0], load)[1]
+        return self.s.settle_ns * 1e-9
+
     # -- leakage and pin capacitance --------------------------------------------------------------
     def _static(self, folder):
         spec, b = self.bench.spec, self.bench
         states = spec.states()
-        sections = [deck.leakage(b, "leak", states)]
+        sections = [deck.leakage(b, "leak", states, levels=spec.domino)]
         mid = self.s.middle
         pin_arcs = {}
         arcs = spec.arcs()
@@ -128,9 +163,12 @@ class Job:
             if a is None:
                 raise CharError(f"input {p} moves no output: its capacitance has no bench yet", **self.ident)
             pin_arcs[p] = a
-            sections.append(deck.transient(b, f"pin{p}", p, [(a.output, out_dirs(a))], a.states[0], [mid], self.s))
+            dirs = tuple(d if d in a.edges else None for d in out_dirs(a))
+            sections.append(self._transient(f"pin{p}", p, [(a.output, dirs)], a.states[0], [mid], fall=True))
         pts = self._session(folder, "run", sections, {f"pin{p}": [mid] for p in pin_arcs})
         vdd = self.corner.vdd
+        if spec.domino:
+            self._held(states, pts["leak"])
         leak = []
         for st, v in zip(states, pts["leak"]):
             p_w = -sum(b.level(kind) * v[f"i_{p.lower()}"] for p, kind in spec.supplies.items())
@@ -156,6 +194,18 @@ class Job:
                              "output": a.output, "switched": p}
         return {"leakage": leak, "pins": pins}
 
+    def _held(self, states, values):
+        """Every output of a domino cell's operating point at the level its function gives: a dynamic
+        node that the solver has let fall would give another state's leakage."""
+        spec, tol = self.bench.spec, self.s.settle_pct / 100.0 * self.corner.vdd
+        for st, v in zip(states, values):
+            for y, level in spec.output_levels(st).items():
+                got = v[f"y_{y.lower()}"]
+                if abs(got - level * self.corner.vdd) > tol:
+                    raise CharError(f"output {y} is at {got:.4g} V in the operating point, not at the "
+                                    f"{'high' if level else 'low'} level that its function gives",
+                                    point=_state_name(st), **self.ident)
+
     # -- the arcs from one input ------------------------------------------------------------------
     def _input(self, folder):
         s = self.s
@@ -163,7 +213,8 @@ class Job:
         if any(len(a.states) > 1 for a in self.arcs):
             chosen = self._survey(folder, states)
         else:
-            chosen = {(a.name, d): states.index(a.states[0]) for a in self.arcs for d in ("rise", "fall")}
+            chosen = {(a.name, d) + pick: states.index(a.states[0]) for a in self.arcs for d in a.edges
+                      for pick in ([(), ("fastest",)] if self.fastest else [()])}
         used = sorted(set(chosen.values()))
         slews, loads = list(s.slews), list(s.loads)
         done = {i: {} for i in used}          # state index -> {(slew, load): values}
@@ -171,8 +222,7 @@ class Job:
         name = "grid"
         for rnd in range(s.refine_rounds + 1):
             if todo:
-                secs = [deck.transient(self.bench, f"g{i}", self.arc, self.moved(states[i]), states[i], todo, s)
-                        for i in used]
+                secs = [self._transient(f"g{i}", self.arc, self.moved(states[i]), states[i], todo) for i in used]
                 pts = self._session(folder, name, secs, {f"g{i}": todo for i in used})
                 for i in used:
                     for p, v in zip(todo, pts[f"g{i}"]):
@@ -182,7 +232,7 @@ class Job:
             tables = {}
             for a in self.arcs:
                 edge_of = _edges(a)
-                for d in ("rise", "fall"):
+                for d in a.edges:
                     i, k = chosen[(a.name, d)], deck.keys(edge_of[d], a.output)
                     tables[f"{a.name} cell_{d}"] = [[done[i][(sl, ld)][k["d"]] * 1e9 for ld in loads] for sl in slews]
                     tables[f"{a.name} {d}_transition"] = [[done[i][(sl, ld)][k["s"]] * 1e9 for ld in loads]
@@ -199,7 +249,7 @@ class Job:
         out = {}
         for a in self.arcs:
             edge_of = _edges(a)
-            pick = {d: chosen[(a.name, d)] for d in ("rise", "fall")}
+            pick = {d: chosen[(a.name, d)] for d in a.edges}
             out[a.name] = {
                 "arc": a.name, "related": a.related, "output": a.output, "sense": a.sense, "when": a.when,
                 "index_1": slews, "index_2": loads,
@@ -207,12 +257,19 @@ class Job:
                 "edge": dict(edge_of),
                 "moved": {d: [y for y, _ in self.moved(states[pick[d]])] for d in pick},
                 "points": {d: [[done[pick[d]][(sl, ld)] for ld in loads] for sl in slews] for d in pick}}
+            if self.fastest:
+                fast = {d: chosen[(a.name, d, "fastest")] for d in a.edges}
+                out[a.name]["fastest"] = {
+                    "state": {d: states[fast[d]] for d in fast},
+                    "points": {d: [[done[fast[d]][(sl, ld)] for ld in loads] for sl in slews] for d in fast}}
         return out
 
     def _settled(self, v, moved, sl, ld):
         vdd, tol = self.corner.vdd, self.s.settle_pct / 100.0 * self.corner.vdd
         for y, dirs in moved:
             for e, d in ((1, dirs[0]), (2, dirs[1])):
+                if d is None:
+                    continue
                 k = deck.keys(e, y)
                 start, end = (0.0, vdd) if d == "rise" else (vdd, 0.0)
                 if abs(v[k["ya"]] - start) > tol or abs(v[k["yb"]] - end) > tol:
@@ -222,36 +279,39 @@ class Job:
                                     point=f"slew {sl:g} ns, load {ld:g} pF", **self.ident)
 
     def _survey(self, folder, states):
-        """{(arc name, output direction): index of the side state kept}."""
+        """{(arc name, output direction): index of the side state kept}; for a domino clock also
+        {(arc name, output direction, "fastest"): index of the fastest}."""
         s = self.s
         pts_list = [s.middle] + s.corners
-        secs = [deck.transient(self.bench, f"s{i}", self.arc, self.moved(st), st, pts_list, s)
-                for i, st in enumerate(states)]
+        secs = [self._transient(f"s{i}", self.arc, self.moved(st), st, pts_list) for i, st in enumerate(states)]
         pts = self._session(folder, "survey", secs, {f"s{i}": pts_list for i in range(len(states))})
+        picks = [((), pick_slowest, 1, "slower")]
+        if self.fastest:
+            picks.append((("fastest",), pick_fastest, -1, "faster"))
         chosen = {}
         for a in self.arcs:
             mine = [i for i, st in enumerate(states) if st in a.states]
             for d, e in _edges(a).items():
                 key = deck.keys(e, a.output)["d"]
-                best = pick_slowest({i: pts[f"s{i}"][0][key] for i in mine})
-                for k, (sl, ld) in enumerate(pts_list[1:], 1):
-                    kept = pts[f"s{best}"][k][key]
-                    for i in mine:
-                        other = pts[f"s{i}"][k][key]
-                        if other - kept > max(s.bend_pct / 100 * kept, s.bend_ps * 1e-12):
-                            raise CharError(
-                                f"side state {_state_name(states[i])} is slower ({other * 1e12:.2f} ps) than "
-                                f"the state kept at the middle point, {_state_name(states[best])} "
-                                f"({kept * 1e12:.2f} ps), for {a.output}'s {d}",
-                                point=f"slew {sl:g} ns, load {ld:g} pF", **self.ident)
-                chosen[(a.name, d)] = best
+                for tail, pick, sign, word in picks:
+                    best = pick({i: pts[f"s{i}"][0][key] for i in mine})
+                    for k, (sl, ld) in enumerate(pts_list[1:], 1):
+                        kept = pts[f"s{best}"][k][key]
+                        for i in mine:
+                            other = pts[f"s{i}"][k][key]
+                            if sign * (other - kept) > max(s.bend_pct / 100 * kept, s.bend_ps * 1e-12):
+                                raise CharError(
+                                    f"side state {_state_name(states[i])} is {word} ({other * 1e12:.2f} ps) than "
+                                    f"the state kept at the middle point, {_state_name(states[best])} "
+                                    f"({kept * 1e12:.2f} ps), for {a.output}'s {d}",
+                                    point=f"slew {sl:g} ns, load {ld:g} pF", **self.ident)
+                    chosen[(a.name, d) + tail] = best
         return chosen
 
 
 def _edges(arc):
-    """{output direction: input edge (1 rising, 2 falling)}."""
-    dirs = out_dirs(arc)
-    return {dirs[0]: 1, dirs[1]: 2}
+    """{output direction: input edge (1 rising, 2 falling)} of the edges the arc has tables for."""
+    return {d: e for d, e in zip(out_dirs(arc), (1, 2)) if d in arc.edges}
 
 
 def plan(lib, corners, s, cells=None, netlists=None, models=deck.KIT, out="build"):
@@ -275,6 +335,9 @@ def plan(lib, corners, s, cells=None, netlists=None, models=deck.KIT, out="build
                 group = [a for a in arcs if a.related == p]
                 if group:
                     jobs.append(Job(lib, corner, cell, p, b, mine, group))
+            if spec.domino:
+                from . import domino
+                jobs += domino.jobs(lib, corner, cell, b, mine)
     return jobs
 
 
@@ -326,6 +389,9 @@ def assemble(lib, corner, jobs, results):
                          "pairs": dict(spec.pairs),
                          "leakage": [{"when": x["when"], "value_nw": x["value_nw"]} for x in st["leakage"]],
                          "pins": st["pins"], "arcs": arcs}
+        if spec.domino:
+            from . import domino
+            cells[j.cell].update(domino.assemble(spec, corner.name, j.cell, results))
     return {"library": lib.liberty_name(corner), "template": lib.key,
             "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
                        "temp": corner.temp, "conditions": corner.conditions},
@@ -347,7 +413,7 @@ def _energies(a, r, static, job, corner):
     # arcs carry the output's whole share of the event, and the event is counted once.
     out = {"related": a.related, "output": a.output, "sense": a.sense, "when": a.when,
            "index_1": r["index_1"], "index_2": r["index_2"], "side_state": r["state"]}
-    for d in ("rise", "fall"):
+    for d in r["edge"]:
         e, st, moved = r["edge"][d], r["state"][d], r["moved"][d]
         name = deck.keys(e, a.output)
         before = leak[logic.when(spec.setting(st, a.related, 0 if e == 1 else 1))]
@@ -360,6 +426,8 @@ def _energies(a, r, static, job, corner):
                 ramp, tw, _ = deck.window(job.s, sl, ld)
                 t_start = deck.T0_NS * 1e-9 + (0 if e == 1 else ramp + tw)
                 t_end = t_start + ramp + tw
+                if f"w{e}a" in v:
+                    t_start, t_end = v[f"w{e}a"], v[f"w{e}b"]
                 t_cross = t_start + ramp / 2 + v[name["d"]]
                 e_sup = -sum(b.level(b.spec.ports[p]) * v[f"q{e}_{p.lower()}"] for p in sup)
                 swings = [v[deck.keys(e, y)["yb"]] - v[deck.keys(e, y)["ya"]] for y in moved]

@@ -3,13 +3,16 @@ noise margin): it first simulates both ends of its window and needs one to pass 
 fail; otherwise it fails, naming cell, corner and grid point. Then it halves the window a fixed
 number of times (spec/spec.toml [char] search_halvings): a count, never a time.
 
-The result is the last simulated value that passed, within window / 2**halvings of one that failed.
+The result is the last simulated value that passed, within window / 2**halvings of one that failed,
+and never an end of the window.
 bisect() drives a simulation per step; a deck runs the same steps inside one ngspice session
 (deck.search), and from_session() reads its line.
 """
 from dataclasses import dataclass
 
 from . import CharError
+
+PRINTED = 1e-5         # relative precision of a value that ngspice echoes
 
 
 @dataclass(frozen=True)
@@ -42,6 +45,9 @@ def bisect(simulate, lo, hi, halvings, *, cell, corner, point, arc=None, what="s
         else:
             bad = mid
         runs += 1
+    if good in (lo, hi):
+        raise CharError(f"{what}: the edge lies within the last step of {lo} .. {hi}, and the value would be the "
+                        f"window's end", cell=cell, corner=corner, arc=arc, point=point)
     return Found(good, bad, runs)
 
 
@@ -69,9 +75,21 @@ def from_session(values, lo, hi, halvings, *, cell, corner, point, arc=None, wha
     if values["steps"] != halvings:
         raise CharError(f"{what}: the session halved {values['steps']:g} times, not {halvings}",
                         cell=cell, corner=corner, arc=arc, point=point)
-    good, bad = values["passing"], values["failing"]
-    inside = min(lo, hi) <= min(good, bad) and max(good, bad) <= max(lo, hi)
-    if not inside or abs(good - bad) > abs(hi - lo) / 2 ** halvings * (1 + 1e-9):
-        raise CharError(f"{what}: the session's last step {good} .. {bad} is not a halving of {lo} .. {hi}",
+    # ngspice prints six significant digits: each end is taken back to the step it stands for
+    unit = (hi - lo) / 2 ** halvings
+    steps = []
+    for v in (values["passing"], values["failing"]):
+        m = round((v - lo) / unit)
+        if not 0 <= m <= 2 ** halvings or abs(lo + m * unit - v) > PRINTED * max(abs(v), unit):
+            m = None
+        steps.append(m)
+    if None in steps or abs(steps[0] - steps[1]) != 1:
+        raise CharError(f"{what}: the session's last step {values['passing']} .. {values['failing']} is not a "
+                        f"halving of {lo} .. {hi}", cell=cell, corner=corner, arc=arc, point=point)
+    if (steps[0] > steps[1]) != bool(hi_ok):
+        raise CharError(f"{what}: the session passed at {values['passing']}, on the side of {lo} .. {hi} that failed",
                         cell=cell, corner=corner, arc=arc, point=point)
-    return Found(good, bad, 2 + halvings)
+    if steps[0] in (0, 2 ** halvings):
+        raise CharError(f"{what}: the edge lies within the last step of {lo} .. {hi}, and the value would be the "
+                        f"window's end", cell=cell, corner=corner, arc=arc, point=point)
+    return Found(lo + steps[0] * unit, lo + steps[1] * unit, 2 + halvings)

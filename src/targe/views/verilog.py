@@ -3,8 +3,9 @@ supplies as ports under USE_POWER_PINS (supply1/supply0 otherwise), the function
 the output, and a specify block whose delays come from the typical corner's Liberty: each path's
 (rise, fall) is the cell_rise and cell_fall entry at the middle of the table's index, which a
 comment names. An arc that the Liberty splits by `when` becomes one conditional path for each of
-its timing groups, `if (sdf_cond)`, so that each side state takes its own delays. A cell with no
-signal pins (the tap) is a module of supply ports alone.
+its timing groups, `if (sdf_cond)`, so that each side state takes its own delays. A domino data
+input's arc has a rise only, which stands for both edges, and setup and hold groups are left to
+the Liberty. A cell with no signal pins (the tap) is a module of supply ports alone.
 """
 from pathlib import Path
 
@@ -38,19 +39,27 @@ def delays(lib_group, cell, middle):
     out = {}
     for pin in c.find("pin"):
         for t in pin.find("timing"):
+            if t.attrs.get("timing_type", "combinational") != "combinational":
+                continue
             rel = t.attrs.get("related_pin")
             sense = t.attrs.get("timing_sense")
             if rel is None or sense not in SPECIFY_SENSE:
                 raise VerilogError(f"a timing group of pin {pin.args[0]} has no related_pin or sense", cell=cell)
             vals = {}
+            rise_only = not t.find("cell_fall") and not t.find("fall_transition")
             for kind in ("cell_rise", "cell_fall"):
-                i1, i2, v = liberty.table(t.one(kind))
+                # a domino data input only rises while the clock is high: its rise stands for both
+                found = t.find("cell_rise" if rise_only else kind)
+                if len(found) != 1:
+                    raise VerilogError(f"{len(found)} {kind} tables of {rel} -> {pin.args[0]}", cell=cell)
+                i1, i2, v = liberty.table(found[0])
                 i, j = _at(i1, middle[0], "slew", cell), _at(i2, middle[1], "load", cell)
                 if len(v) != len(i1) or any(len(r) != len(i2) for r in v):
                     raise VerilogError(f"{kind} of {rel} -> {pin.args[0]} is not {len(i1)} x {len(i2)}", cell=cell)
                 vals[kind] = (v[i][j], i1[i], i2[j], i, j)
             r, f = vals["cell_rise"], vals["cell_fall"]
-            note = (f"cell_rise, cell_fall at slew {r[1]:g} ns, load {r[2]:g} pF "
+            tables = "cell_rise for both edges" if rise_only else "cell_rise, cell_fall"
+            note = (f"{tables} at slew {r[1]:g} ns, load {r[2]:g} pF "
                     f"(index_1[{r[3]}], index_2[{r[4]}]: the middle point of spec/spec.toml [char])")
             when = t.attrs.get("when", "")
             mine = out.setdefault((rel, pin.args[0]), [])

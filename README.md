@@ -45,7 +45,8 @@ networkx, gdstk, matplotlib, pytest, klayout) with `python3`, or with the Python
     benches/          ngspice decks for sign-off's [[bench]] rows
     studies/          sizing and comparison studies with their reports
     reports/          short reports, each naming the run that made it
-    doc/              design_review.rst: every review finding, its severity and what covers it
+    doc/              design_review.rst: every review finding, its severity and what covers it;
+                      domino.rst: a domino cell's Liberty and its file of fastest clock states
     block/            the slice generator, the OpenROAD flow, stream-out, timing and its report
     tests/            pytest; tests/cases (inputs written here), tests/fixtures (taken from
                       elsewhere), tests/faults (deliberate-bug patches)

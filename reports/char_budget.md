@@ -52,6 +52,38 @@ more slowly than an inverter's output, so its points cost three times the small 
 and the extrapolation below counts it too low. Under `taskset -c 0,1` the whole stage, with the
 model-deck tests and the retarget check, is in reports/stages.md.
 
+## drd_fa_1
+
+The first domino cell was characterised on its schematic (cells/drd_fa_1.spice as sized at commit
+23d5fba, written under its library name), since its layout is not in a library yet, by the
+characteriser with its domino jobs as uncommitted changes on that commit. tt and ss ran in one pool
+on 2 workers (`taskset -c 0,1`), with other work on the 8-core machine at times. The run simulated
+5,704 points in 74 ngspice sessions, took 2,329 s (38.8 min) of wall time and spent 4,613 s in
+ngspice.
+
+| corner | job | sessions | points | seconds in ngspice | seconds a point |
+|---|---|---|---|---|---|
+| tt | leakage and pin capacitance | 1 | 61 | 10.1 | 0.17 |
+| tt | six data rails | 20 | 1,244 | 1,067.4 | 0.86 |
+| tt | the clock | 4 | 420 | 517.6 | 1.23 |
+| tt | setup and hold of six rails | 12 | 1,152 | 566.5 | 0.49 |
+| tt | min_pulse_width_low | 1 | 16 | 36.6 | 2.29 |
+| ss | leakage and pin capacitance | 1 | 61 | 8.2 | 0.13 |
+| ss | six data rails | 18 | 1,092 | 1,112.9 | 1.02 |
+| ss | the clock | 4 | 490 | 630.9 | 1.29 |
+| ss | setup and hold of six rails | 12 | 1,152 | 622.1 | 0.54 |
+| ss | min_pulse_width_low | 1 | 16 | 40.3 | 2.52 |
+
+A point of a search is one simulation of its bisection. The mean is 0.81 s a point, beside the
+0.92 s of [char.cost] for a large cell. A low-pulse simulation is the dearest, since it holds the
+grid's largest load through two evaluations and a precharge.
+
+The bound is 9,929 points a corner, against the 6,509 of the plan table. The clock's survey takes
+14 data states (pairs both low count where they raise an output), not 8, and each rail's takes 6,
+not 4. The run simulated 29 % of the bound. At this rate drd_fa_1 alone takes about twice the
+stage's 20 minutes for one library, and the extracted netlist, with its wiring, will cost more a
+point than the schematic.
+
 ## Extrapolation to the twelve cells
 
 `python -m targe.char.budget studies/char_budget/plan_cells.toml` counts each cell of release 1 as
@@ -97,7 +129,7 @@ in signoff/pending.
 
 ## Not run
 
-The ff corner, any cell other than inv_1 and tap_1, and a machine with only two cores (every 2-core
-figure is a taskset limit on the 8-core machine). The searches were run only on the RC circuit of
-the unit tests. The proxy's cost stands in for drd_fa_1, whose extracted netlist will carry more
-wiring than the proxy's estimate.
+The ff corner, any extracted cell other than inv_1, tap_1 and cpl_xor2_1, and a machine with only
+two cores (every 2-core figure is a taskset limit on the 8-core machine). The searches have run on
+drd_fa_1's schematic only. Its extracted netlist will carry more wiring than the schematic and than
+the proxy's estimate.
