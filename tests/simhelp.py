@@ -1,7 +1,16 @@
 """Helpers that the characterisation tests share."""
 import re
+import shutil
+
+import pytest
 
 from conftest import ROOT
+
+
+def need(tool):
+    """A tool the check runs; its absence fails the test."""
+    if shutil.which(tool) is None:
+        pytest.fail(f"{tool} is not on PATH: this check cannot run without it")
 
 
 def at(arc, table, slew, load):

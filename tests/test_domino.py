@@ -5,13 +5,12 @@ import dataclasses
 import json
 import math
 import re
-import shutil
 import subprocess
 
 import pytest
 
 from conftest import ROOT
-from simhelp import at, meas
+from simhelp import at, meas, need
 from targe.char import CharError, budget, deck, domino, grid, liberty, library, logic, models, ngspice, runner, search
 from targe.views import verilog
 
@@ -570,11 +569,6 @@ def test_the_adders_low_pulse_beside_a_hand_estimate(both):
 
 
 # -- the Liberty, the file of fastest states and the Verilog ----------------------------------------------
-def need(tool):
-    if shutil.which(tool) is None:
-        pytest.fail(f"{tool} is not on PATH: this check cannot run without it")
-
-
 @pytest.fixture(scope="module")
 def lib_file(both, tmp_path_factory):
     p = tmp_path_factory.mktemp("lib") / "targe_t8__tt_025C_1v80.lib"

@@ -6,12 +6,11 @@ import copy
 import dataclasses
 import math
 import re
-import shutil
 import subprocess
 
 import pytest
 
-from simhelp import at, meas
+from simhelp import at, meas, need
 from targe.char import CharError, budget, deck, grid, liberty, library, logic, runner
 from targe.views import verilog
 
@@ -411,11 +410,6 @@ def test_a_pair_with_several_states_per_when_is_surveyed(tmp_path):
 
 
 # -- the Liberty and the Verilog -----------------------------------------------------------------------
-def need(tool):
-    if shutil.which(tool) is None:
-        pytest.fail(f"{tool} is not on PATH: this check cannot run without it")
-
-
 @pytest.fixture(scope="module")
 def lib_file(cpl, tmp_path_factory):
     p = tmp_path_factory.mktemp("lib") / "targe_t8__tt_025C_1v80.lib"
