@@ -3,55 +3,46 @@
 * Each output has its own dynamic node, precharged by a clocked pfet and discharged by a footed
 * nfet tree: dc (CO) and dcn (CO_N) from the majority of one rail of each pair, ds (S) from
 * A.B.CI + CO_N.(A + B + CI) and dsn (S_N) from the same in the other rails with CO, so that each
-* half of the cell reads one rail of every pair. Every branch has its own clocked foot. A
-* cross-coupled pfet pair on each pair of nodes recharges one node when the other falls (static
-* evaluation), and each node has a keeper from its own output. Tree nfets of 0.58 um (one finger
-* in either template) and keeper and cross-coupled pfets of 0.42/0.50 um were chosen by simulating
-* this schematic at tt and ss against the noise margin, floating pair, static evaluation and
-* precharge width benches (studies/drd_fa_1_sizing).
+* half of the cell reads one rail of every pair. The branches of one half share a clocked foot (f,
+* or fn in the complement half) of two 0.58 um fingers. A path from one node's tree to the other's
+* through f conducts only when both trees do, and then both nodes fall anyway. A cross-coupled pfet
+* pair on each pair of nodes recharges one node when the other falls (static evaluation), and each
+* node has a keeper from its own output. Tree nfets of 0.58 um (one finger in either template) and
+* keeper and cross-coupled pfets of 0.42/0.50 um were chosen by simulating this schematic at tt and
+* ss against the noise margin, floating pair, static evaluation and precharge width benches
+* (studies/drd_fa_1_sizing).
 .subckt drd_fa_1 A A_N B B_N CI CI_N CLK CO CO_N S S_N VGND VNB VPB VPWR
 * CO: dc falls on A.B + A.CI + B.CI
 XNC0 dc A x VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNC1 x B fa VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNF0 fa CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNC2 x CI fb VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNF1 fb CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNC1 x B f VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNC2 x CI f VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
 XNC3 dc B x3 VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNC4 x3 CI fc VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNF2 fc CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNC4 x3 CI f VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
 * S: ds falls on A.B.CI + CO_N.(A + B + CI)
 XNS0 ds A y1 VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
 XNS1 y1 B y2 VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNS2 y2 CI fd VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNF3 fd CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS2 y2 CI f VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
 XNS3 ds CO_N w VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNS4 w A fe VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNF4 fe CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNS5 w B ff VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNF5 ff CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNS6 w CI fg VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNF6 fg CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS4 w A f VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS5 w B f VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS6 w CI f VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
 * CO_N: dcn falls on A_N.B_N + A_N.CI_N + B_N.CI_N
 XNC5 dcn A_N xn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNC6 xn B_N fan VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNF7 fan CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNC7 xn CI_N fbn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNF8 fbn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNC6 xn B_N fn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNC7 xn CI_N fn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
 XNC8 dcn B_N x3n VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNC9 x3n CI_N fcn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNF9 fcn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNC9 x3n CI_N fn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
 * S_N: dsn falls on A_N.B_N.CI_N + CO.(A_N + B_N + CI_N)
 XNS7 dsn A_N y1n VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
 XNS8 y1n B_N y2n VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNS9 y2n CI_N fdn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNF10 fdn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS9 y2n CI_N fn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
 XNS10 dsn CO wn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNS11 wn A_N fen VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNF11 fen CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNS12 wn B_N ffn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNF12 ffn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNS13 wn CI_N fgn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
-XNF13 fgn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS11 wn A_N fn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS12 wn B_N fn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+XNS13 wn CI_N fn VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=1
+* shared feet, two fingers each
+XNF0 f CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=2
+XNF1 fn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 m=2
 * precharge, cross-coupled pair and own-output keeper of each node
 XPP0 dc CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=1
 XPX0 dc dcn VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.50 m=1

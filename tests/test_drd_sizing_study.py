@@ -249,3 +249,18 @@ def test_a_size_past_one_finger_or_off_the_grid_is_refused(key, ok):
     else:
         with pytest.raises(run.StudyError):
             run.check_sizes(key)
+
+
+def test_a_two_finger_foot_keeps_its_fingers_in_the_study_schematic(tmp_path):
+    text, params = run.study_schematic()
+    feet = [line for line in text.splitlines() if line.startswith("XNF")]
+    assert feet and all(line.endswith("m=2") for line in feet)
+    assert params["wt"] == 0.58 and "mp" in params
+
+
+def test_one_role_sized_two_ways_is_refused(tmp_path):
+    cell = (ROOT / "cells" / "drd_fa_1.spice").read_text()
+    bad = tmp_path / "drd_fa_1.spice"
+    bad.write_text(re.sub(r"^(XNC0 .*) w=0\.58", r"\1 w=0.50", cell, count=1, flags=re.M))
+    with pytest.raises(run.StudyError, match="sizes its tree devices 2 ways"):
+        run.study_schematic(bad)

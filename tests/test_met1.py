@@ -1,6 +1,7 @@
 """met1 wires in the drawing model: a met1 wire that joins two gates across another net's li1, held
 to the rule table on the rendered shapes, through the compactor, the record, remap, the GDS, the
 LEF and Magic's .mag, and the checks that refuse a drawing just past each limit."""
+import dataclasses
 import math
 
 import klayout.db as kdb
@@ -152,6 +153,23 @@ def test_met1_joins_two_gates_across_another_net(R, both):
     check_met1_rules(cell, R)
     # m1.2 is met exactly where compaction packs tightest: S's pad on c2 and T's on t.
     assert _pad(cell, "T", "t").x0 - _pad(cell, "S", "c2").x1 == R.nm("met1.space")
+
+
+def test_met1_lands_on_a_region_beside_its_contact(R, both):
+    """A met1 wire that ends on a contacted region at n0, inside a 0.58 um strip, takes an mcon on
+    the region's own li1: the licon moves clear of it and the strip's end widens to licon.5c."""
+    s = pass_3s()
+    s.columns.insert(0, "ka")
+    s.vwire("A", "ka", "track:n0", "track:ch")
+    s.hwire("A", "n0", "ka", "a", layer="met1")
+    wide = [dataclasses.replace(d, w=580) for d in devices()]
+    cell, _ = render(s, wide, both, R)
+    x, y = cell.columns["a"], both.track("n0").y
+    (mcon,) = [m for m in cell.on("mcon") if m.net == "A" and m.x0 < x < m.x1]
+    assert mcon.y0 < y < mcon.y1
+    assert not any(c.overlaps(mcon.on("licon1")) for c in cell.on("licon1"))
+    assert any(r.contains(mcon.on("li1")) for r in cell.on("li1") if r.net == "A")
+    check_met1_rules(cell, R)
 
 
 def test_lp_width_equals_longest_path(R, both):

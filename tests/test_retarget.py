@@ -12,7 +12,7 @@ from targe.errors import RecordError
 from targe.io import record, spice
 from targe.retarget import PlanError, RemapError, retarget
 import targe.retarget.plan as planmod
-from targe.retarget.remap import assign_tracks
+from targe.retarget.remap import assign_tracks, refold, split_widths
 
 T7 = ROOT / "templates" / "t7.toml"
 NFET, SPECIAL, PFET = planmod.NFET, planmod.SPECIAL, planmod.PFET
@@ -39,6 +39,36 @@ def with_bands(t, n=None, p=None):
     if p is not None:
         bands["P"] = template.Band(bands["P"].y0, bands["P"].y0 + p)
     return dataclasses.replace(t, bands=bands)
+
+
+# -- strips: parting by width and refolding a run that opens a strip ---------------------------
+def _inverter_and_keeper():
+    """An inverter's two pfet fingers opening a strip that ends in a keeper: VPWR|P|Y|P|VPWR|K|X."""
+    s = draw.Stick("t", ["v0", "g0", "y", "g1", "v1", "gk", "x"])
+    s.strip("p", "P", [draw.region("v0", "VPWR"), draw.gate("g0", "XP"), draw.region("y", "Y"),
+                       draw.gate("g1", "XP"), draw.region("v1", "VPWR"), draw.gate("gk", "XK"),
+                       draw.region("x", "X")])
+    for col in ("v0", "v1"):
+        s.vwire("VPWR", col, "rail", "strip:p")
+    s.vwire("X", "x", "strip:p", "track:p1")
+    return s.validate()
+
+
+def test_split_widths_parts_a_strip_at_its_supply_region():
+    target = [dev("XP", PFET, 730, nf=1, d="Y", s="VPWR", b="VPB"), dev("XK", PFET, 420, d="X", s="VPWR", b="VPB")]
+    s = split_widths(_inverter_and_keeper(), target)
+    assert [[it.col for it in st.items] for st in s.strips] == [["v0", "g0", "y", "g1", "v1"], ["v1_w", "gk", "x"]]
+    assert s.columns.index("v1_w") == s.columns.index("v1") + 1
+    assert any(w.col == "v1_w" and w.ends == ("rail", "strip:p_w1") for w in s.vwires)
+    assert any(w.col == "x" and "strip:p_w1" in w.ends for w in s.vwires)
+
+
+def test_refold_drops_the_outer_fingers_of_a_run_that_opens_a_strip():
+    source = [dev("XP", PFET, 420, nf=2, d="Y", s="VPWR", b="VPB"), dev("XK", PFET, 420, d="X", s="VPWR", b="VPB")]
+    target = [dataclasses.replace(source[0], nf=1), source[1]]
+    s = refold(_inverter_and_keeper(), source, target)
+    assert [it.col for it in s.strips[0].items] == ["y", "g1", "v1", "gk", "x"]
+    assert "v0" not in s.columns and "g0" not in s.columns
 
 
 # -- rule 1: finger floors (review R1) ---------------------------------------------------------

@@ -157,11 +157,24 @@ class Renderer:
         # Anchored at the channel side: short gates to the poly contacts.
         return (band.y1 - w, band.y1) if st.band == "N" else (band.y0, band.y0 + w)
 
-    def contact_rows(self, st, region, y0, y1):
-        """licon y positions in a region: enclosed by the diffusion, clear of other nets' rails."""
+    def contact_rows(self, st, region, y0, y1, window=None):
+        """licon y positions in a region: enclosed by the diffusion, clear of other nets' rails, and
+        beside the mcon window (bottom, top) where a met1 wire lands on the region's own li1."""
         R, t = self.R, self.t
         enc = R.nm("licon.tap_enclosure_end") if st.kind != "fet" else R.nm("licon.diff_enclosure_end")
         lo, hi = y0 + enc, y1 - enc
+        if window is not None:
+            # The window takes the side with more room. The diffusion passes the contact in x by
+            # licon.5c (past the gates, or by a wider end), so licon.5 suffices in y.
+            lo, hi = y0 + R.nm("licon.diff_enclosure"), y1 - R.nm("licon.diff_enclosure")
+            if hi - window[1] >= window[0] - lo:
+                lo = window[1]
+            else:
+                hi = window[0]
+            if hi - lo < self.lc:
+                raise DrawError(f"no room for a contact on {region.net} beside its mcon",
+                                item=f"{self.s.cell} strip {st.name} {region.col}")
+            return [lo if lo == window[1] else hi - self.lc]
         keep = R.nm("li1.space") + R.nm("li1.licon_enclosure_end")
         rail_half = t.rail_li1 // 2
         if region.net != "VGND":
@@ -175,6 +188,27 @@ class Renderer:
         used = n * self.lc + (n - 1) * R.nm("licon.space")
         start = lo + ((hi - lo - used) // 2 // 5) * 5
         return [start + k * pitch for k in range(n)]
+
+    def mcon_window(self, st, region, y0, y1, rows):
+        """The mcon square of a met1 wire of the region's net that ends on its column at a track
+        inside the diffusion, where the usual rows would cover it and no li1 wire of the net on
+        the column reaches the track; else None."""
+        s = self.s
+        hm = self.R.nm("mcon.size") // 2
+        ends = [w.ends for w in s.vwires if w.layer == "met1" and w.net == region.net and w.col == region.col]
+        tracks = [e[6:] for pair in ends for e in pair if e.startswith("track:")]
+        tracks += [w.track for w in s.hwires if w.layer == "met1" and w.net == region.net and region.col in w.cols]
+        for track in tracks:
+            y = self.t.track(track).y
+            if not y0 + hm <= y <= y1 - hm:
+                continue
+            if not any(cy < y + hm and y - hm < cy + self.lc for cy in rows):
+                continue
+            if any(w.layer == "li1" and w.net == region.net and w.col == region.col
+                   and f"track:{track}" in w.ends for w in s.vwires):
+                continue
+            return (y - hm, y + hm)
+        return None
 
     # -- features ------------------------------------------------------------------------------
     def add(self, **kw):
@@ -190,22 +224,39 @@ class Renderer:
             self.strip_y[st.name] = (y0, y1)
             dcls = {"fet": "ndiff" if st.band == "N" else "pdiff", "ptap": "ptap", "ntap": "ntap"}[st.kind]
             first, last = st.items[0], st.items[-1]
+            windows = {}
+            for it in st.items:
+                if isinstance(it, Region) and it.contact and st.kind == "fet":
+                    windows[it.col] = self.mcon_window(st, it, y0, y1, self.contact_rows(st, it, y0, y1))
             enc = R.nm("licon.diff_enclosure") if st.kind == "fet" else 0
             if st.kind == "fet":
-                self.add(cls=dcls, x0=-(hl + enc), x1=hl + enc, y0=y0, y1=y1, net=None, owner=st.name,
+                # An end region that holds an mcon beside its contact reaches licon.5c in x instead.
+                wide = R.nm("licon.diff_enclosure_end")
+                left = wide if windows.get(first.col) else enc
+                right = wide if windows.get(last.col) else enc
+                self.add(cls=dcls, x0=-(hl + left), x1=hl + right, y0=y0, y1=y1, net=None, owner=st.name,
                          span=(first.col, last.col))
             else:
                 self.add(cls=dcls, x0=-hl, x1=hl, y0=y0, y1=y1, net=first.net, owner=st.name, col=first.col)
             for it in st.items:
                 if isinstance(it, Region) and it.contact:
-                    rows = self.contact_rows(st, it, y0, y1)
+                    window = windows.get(it.col)
+                    rows = self.contact_rows(st, it, y0, y1, window)
                     self.region_cons[(st.name, it.col)] = rows
                     for cy in rows:
                         self.add(cls="dcon", x0=-hl, x1=hl, y0=cy, y1=cy + self.lc, net=it.net,
                                  owner=st.name, col=it.col)
                     ly0, ly1 = rows[0] - li_end, rows[-1] + self.lc + li_end
+                    lx = hl
+                    if window is not None:
+                        ly0, ly1 = min(ly0, window[0]), max(ly1, window[1])
+                        # li1 that would reach within li.3 of the poly contact row encloses the
+                        # licon by li.5 in x instead, so that contacts may stand over the region.
+                        top = rows[-1] + self.lc
+                        if st.band == "N" and ly1 + R.nm("li1.space") > t.polycon_y - hl and top >= window[1]:
+                            ly1, lx = top, hl + li_end
                     self.region_li[(st.name, it.col)] = (ly0, ly1)
-                    self.add(cls="li1", x0=-hl, x1=hl, y0=ly0, y1=ly1, net=it.net, owner=st.name, col=it.col)
+                    self.add(cls="li1", x0=-lx, x1=lx, y0=ly0, y1=ly1, net=it.net, owner=st.name, col=it.col)
                 elif isinstance(it, Gate):
                     d = self.devices[it.device]
                     key = (it.col, d.gate)
@@ -338,6 +389,10 @@ class Renderer:
                 self.mcon_spans.append((col, li1[0].span))
             enc, end = R.nm("met1.mcon_enclosure"), R.nm("met1.mcon_enclosure_end")
             px, py = (hm + end, hm + enc) if way == "h" else (hm + enc, hm + end)
+            rail, space = self.t.rail_met1 // 2, R.nm("met1.space")
+            if way == "v" and min(y - py - rail, self.t.height - rail - y - py) < space:
+                # a pad long across the wire would come too near a rail: lay it along the track
+                px, py = py, px
             self.add(cls="mcon", x0=-hm, x1=hm, y0=y - hm, y1=y + hm, net=net, owner="mcon", col=col)
             self.add(cls="met1", x0=-px, x1=px, y0=y - py, y1=y + py, net=net, owner="met1", col=col)
             return

@@ -119,7 +119,8 @@ def present_sizes(devices):
     for d in devices:
         if d.role == "unknown":
             raise StudyError(f"{d.name}: a pfet that is neither precharge, keeper, cross-coupled nor inverter")
-        sizes.setdefault(d.role, set()).add((d.w, d.l, d.m))
+        # fingers count as a size only where the study sweeps them (a two-finger foot keeps its own)
+        sizes.setdefault(d.role, set()).add((d.w, d.l, d.m if PARAMETERS[d.role][2] else None))
     if set(sizes) != set(PARAMETERS):
         raise StudyError(f"the cell has the roles {sorted(sizes)}, not {sorted(PARAMETERS)}")
     params = {}

@@ -1,8 +1,11 @@
 """remap(): the source stick model carried into the target template under a plan.
 
+- A strip whose fingers the plan makes unequal in width is first parted at the supply region
+  between the widths, the second part opening on a new column tied to the rail.
 - Diffusion strips are refolded: a device with another finger count gets its run of gates redrawn
   with that many fingers, the regions between them alternating its two nets; new columns follow
   the run's last column, and columns the run no longer needs are dropped with what stood on them.
+  A run that opens a strip and shares its last region loses its outer fingers instead.
   A column that the other band still uses stays, and a vertical wire to a region removed from it
   moves to its strip's nearest region of the same net, or is dropped where the net holds without it.
 - Each horizontal wire and pin keeps its band and is given a target track by the left-edge
@@ -16,7 +19,7 @@ import copy
 
 import networkx as nx
 
-from ..draw import Gate, Region, VWire
+from ..draw import Gate, Region, Strip, VWire
 from ..errors import TargeError
 
 
@@ -70,6 +73,13 @@ def refold(stick, source_devices, target_devices):
             nets = (run[0].net, run[1 + 1].net)
             end_index = j + 1
             interior_end = end_index != len(st.items) - 1
+            if interior_end and i == 1 and k_new < k:
+                # the run opens the strip: its outer fingers go, so the region it shares stays
+                gone = run[:2 * (k - k_new)]
+                dropped_cols |= {it.col for it in gone}
+                removed |= {(st.name, it.col) for it in gone if isinstance(it, Region) and it.contact}
+                st.items[i - 1:j + 2] = run[2 * (k - k_new):]
+                continue
             if interior_end and (k_new - k) % 2:
                 raise RemapError(f"refolding {dev} from {k} to {k_new} fingers changes the net of the region "
                                  f"it shares on {st.items[end_index].col}", item=f"{stick.cell} strip {st.name}")
@@ -313,6 +323,50 @@ def assign_tracks(stick, source_t, target_t):
     return s
 
 
+def split_widths(s, target_devices):
+    """Strips whose fingers the plan made unequal are parted at the supply region between two
+    widths: the new strip opens with a region of its own on a new column, tied to its rail."""
+    width = {d.name: d.w for d in target_devices}
+    rails = {("N", "VGND"), ("P", "VPWR")}
+    strips = []
+    for st in s.strips:
+        if st.kind != "fet":
+            strips.append(st)
+            continue
+        items = st.items
+        start, part = 0, 0
+        for g in range(3, len(items), 2):
+            if width[items[g].device] == width[items[g - 2].device]:
+                continue
+            shared = items[g - 1]
+            if (st.band, shared.net) not in rails:
+                raise RemapError(f"{items[g - 2].device} and {items[g].device} share {shared.net} on "
+                                 f"{shared.col} but differ in width", item=f"{s.cell} strip {st.name}")
+            strips.append(Strip(st.name if part == 0 else f"{st.name}_w{part}", st.band, items[start:g],
+                                st.kind))
+            part += 1
+            col = f"{shared.col}_w"
+            s.columns.insert(s.index(shared.col) + 1, col)
+            items = items[:g - 1] + [Region(col, shared.net)] + items[g:]
+            s.vwire(shared.net, col, "rail", f"strip:{st.name}_w{part}")
+            start = g - 1
+        if part == 0:
+            strips.append(st)
+            continue
+        tail = Strip(f"{st.name}_w{part}", st.band, items[start:], st.kind)
+        strips.append(tail)
+        owner = {}
+        for piece in strips[-part - 1:]:
+            for it in piece.items:
+                owner.setdefault(it.col, piece.name)
+        for w in s.vwires:
+            w.ends = tuple(f"strip:{owner[w.col]}" if e == f"strip:{st.name}" and w.col in owner else e
+                           for e in w.ends)
+    s.strips = strips
+    return s.validate()
+
+
 def remap(stick, source_t, target_t, source_devices, target_devices):
-    s = refold(stick, source_devices, target_devices)
+    s = split_widths(copy.deepcopy(stick), target_devices)
+    s = refold(s, source_devices, target_devices)
     return assign_tracks(s, source_t, target_t)

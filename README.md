@@ -8,7 +8,7 @@ are a later step of the plan), and has both libraries signed off.
 
 Built so far: inv_1, tap_1 and the dual-rail pass-transistor XOR cpl_xor2_1 in both libraries.
 The dual-rail domino full adder drd_fa_1 is drawn and retargeted (cells/drd_fa_1.py), but it is
-too wide to sit between the row's taps and stays out of both libraries until it is redrawn.
+still too wide (31.28 um) to sit between the row's taps and stays out of both libraries.
 signoff/pending lists every figure not met yet and every cell, view, row and fault of the plan not
 built yet.
 

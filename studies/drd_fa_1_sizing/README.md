@@ -13,33 +13,35 @@ outputs CO, CO_N, S and S_N are low. While CLK is high, each node can be dischar
 footed nfet tree, and its inverter then drives the output high. dc falls on A.(B + CI) + B.CI and
 dcn on the same function of the complement rails. ds falls on A.B.CI + CO_N.(A + B + CI) and dsn on
 A_N.B_N.CI_N + CO.(A_N + B_N + CI_N), so the sum trees wait for the carry output of the other rail.
-Every branch has its own foot. Each node has a keeper gated by its own output and a cross-coupled
+The branches of each half share one clocked foot of two fingers (f, and fn in the
+complement half). Each node has a keeper gated by its own output and a cross-coupled
 pfet gated by its partner node. The inputs may only rise while CLK is high, and a pair is either
 complementary or both low.
 
 | role | instances | device | W (um) | L (um) | fingers | in the sweep |
 |---|---|---|---|---|---|---|
-| tree and foot | XNC0-XNC9, XNS0-XNS13, XNF0-XNF13 | nfet_01v8 | 0.55 | 0.15 | 1 | W |
+| tree | XNC0-XNC9, XNS0-XNS13 | nfet_01v8 | 0.58 | 0.15 | 1 | W |
+| foot | XNF0, XNF1 | nfet_01v8 | 0.58 | 0.15 | 2 | W, with the tree |
 | precharge | XPP0-XPP3 | pfet_01v8 | 0.42 | 0.15 | 1 | W |
-| cross-coupled | XPX0-XPX3 | pfet_01v8 | 0.42 | 0.70 | 1 | L |
-| keeper | XPK0-XPK3 | pfet_01v8 | 0.42 | 0.70 | 1 | L |
+| cross-coupled | XPX0-XPX3 | pfet_01v8 | 0.42 | 0.50 | 1 | L |
+| keeper | XPK0-XPK3 | pfet_01v8 | 0.42 | 0.50 | 1 | L |
 | inverter nfet | XNI0-XNI3 | nfet_01v8 | 0.55 | 0.15 | 1 | no |
 | inverter pfet | XPI0-XPI3 | pfet_01v8 | 0.42 | 0.15 | 2 | no |
 
-The sizes are those of `cells/drd_fa_1.spice` as the run read it (sha1 e1a17531af5c). The layout is
-drawn with these finger counts, so the sweep changes only widths and lengths and keeps every device
-one finger: nfet_01v8 from 0.42 um (the floor in `rules/sky130.toml`) to 0.58 um, pfets from 0.42 um
+The sizes are those of `cells/drd_fa_1.spice` as the run read it (sha1 0378a8e204bc). The layout is
+drawn with these finger counts, so the sweep changes only widths and lengths and keeps every finger
+count: nfet_01v8 from 0.42 um (the floor in `rules/sky130.toml`) to 0.58 um, pfets from 0.42 um
 to 0.67 um, and lengths from 0.15 um to 1.0 um, all on the 5 nm grid.
 
 ## What was run
 
-    python3 studies/drd_fa_1_sizing/run.py        # from the top of the work tree; about 15 minutes
+    python3 studies/drd_fa_1_sizing/run.py        # from the top of the work tree; about 12 minutes
 
 `run.py` (standard library only) first writes the study's schematic
 `build/studies/drd_fa_1_sizing/drd_fa_1.spice` from `cells/drd_fa_1.spice`. Each device is given a
 role from its connections, and each role's size becomes a parameter (wt, wpre, wk, lk, wx, lx, wn,
-wp, mp) whose value is the cell's own. A cell that sizes one role two ways, or has a pfet of no
-known role, is refused. The driver then writes the model decks with `.venv/bin/python -m targe.cli
+wp, mp) whose value is the cell's own. A cell that sizes one role two ways (fingers count only
+where the sweep sets them), or has a pfet of no known role, is refused. The driver then writes the model decks with `.venv/bin/python -m targe.cli
 models tt ss` (PYTHONPATH=src) and runs 14 ngspice processes, three at a time, in this folder so
 that `.spiceinit` is read:
 
@@ -54,8 +56,9 @@ finger. It writes the logs, `points.csv` and `summary.md` to `build/studies/drd_
 `tests/test_drd_sizing_study.py` holds the driver's reading of the logs to these limits.
 
 The figures below are from one run of `run.py` on 2026-12-20 with ngspice-45 and the kit sky130A
-under /opt/pdk, started at commit 560969c with uncommitted changes (this folder was untracked). It
-took 15.0 minutes.
+under /opt/pdk, started at commit 01dcd40 with uncommitted changes (the shared feet of the
+schematic and this driver's reading of a two-finger foot). It took 11.2 minutes. An earlier run, on
+the schematic with a foot in every branch, chose the same point.
 
 | file | what it holds |
 |---|---|
@@ -103,8 +106,8 @@ an output. The idle rail is each of the six rails in turn, and each other pair i
 rail or both low. This gives 48 states, 8 per rail. In 4 of each rail's states the attacked node
 has its partner node low (its cross-coupled pfet on), and in the other 4 high (the keeper alone).
 A search whose ends agree finds no edge: where both fail the point fails the bench, and where both
-pass the margin is taken as at least the window. In this run all 2880 searches of the noise bench
-and all 120 of the precharge bench had one passing and one failing end.
+pass the margin is taken as at least the window. In this run every point's worst margin lies inside
+the window, and every least CLK low time lies inside its window, so those searches found an edge.
 
 Floating pair (`float.spice`). CLK rises at 0.3 ns and the two other pairs evaluate at 0.4 ns. One
 pair stays both low, so the nodes it leaves undecided float high with both cross-coupled pfets
@@ -150,109 +153,100 @@ tt, 1.80 V, 25 C:
 
 | keeper L | cross L | tree W | precharge W | noise margin | float | follow | precharge | delay | every bench |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.35 | 0.35 | 0.42 | 0.42 | 60.9 | 2.00 | 1288 | 362 | 388 | yes |
-| 0.35 | 0.35 | 0.42 | 0.55 | 60.9 | 2.38 | 1290 | 341 | 390 | yes |
-| 0.35 | 0.35 | 0.50 | 0.42 | 57.8 | 2.01 | 896 | 362 | 350 | yes |
-| 0.35 | 0.35 | 0.50 | 0.55 | 57.8 | 2.39 | 900 | 341 | 352 | yes |
-| 0.35 | 0.35 | 0.58 | 0.42 | 56.2 | 2.01 | 791 | 362 | 322 | yes |
-| 0.35 | 0.35 | 0.58 | 0.55 | 56.2 | 2.41 | 796 | 341 | 323 | yes |
-| 0.50 | 0.50 | 0.42 | 0.42 | 56.2 | 2.46 | 1054 | 362 | 383 | yes |
-| 0.50 | 0.50 | 0.42 | 0.55 | 56.2 | 2.93 | 1060 | 341 | 386 | yes |
-| 0.50 | 0.50 | 0.50 | 0.42 | 54.7 | 2.46 | 978 | 362 | 350 | yes |
-| 0.50 | 0.50 | 0.50 | 0.55 | 54.7 | 2.94 | 982 | 341 | 352 | yes |
-| 0.50 | 0.50 | 0.58 | 0.42 | 53.1 | 2.70 | 942 | 362 | 324 | yes |
-| 0.50 | 0.50 | 0.58 | 0.55 | 53.1 | 2.94 | 945 | 341 | 326 | yes |
-| 0.70 | 0.70 | 0.42 | 0.42 | 53.1 | 2.84 | 1282 | 384 | 394 | yes |
-| 0.70 | 0.70 | 0.42 | 0.55 | 53.1 | 3.40 | 1287 | 362 | 396 | yes |
-| 0.70 | 0.70 | 0.50 | 0.42 | 51.6 | 2.83 | 1249 | 384 | 362 | yes |
-| 0.70 | 0.70 | 0.50 | 0.55 | 51.6 | 3.40 | 1254 | 362 | 364 | yes |
-| 0.70 | 0.70 | 0.58 | 0.42 | 50.0 | 2.83 | 1237 | 384 | 337 | yes |
-| 0.70 | 0.70 | 0.58 | 0.55 | 50.0 | 3.40 | 1242 | 362 | 338 | yes |
-| 1.00 | 1.00 | 0.42 | 0.42 | 50.0 | 3.19 | 1782 | 406 | 422 | yes |
-| 1.00 | 1.00 | 0.42 | 0.55 | 50.0 | 3.87 | 1788 | 362 | 424 | yes |
-| 1.00 | 1.00 | 0.50 | 0.42 | 48.4 | 3.18 | 1771 | 406 | 388 | yes |
-| 1.00 | 1.00 | 0.50 | 0.55 | 48.4 | 3.86 | 1778 | 362 | 390 | yes |
-| 1.00 | 1.00 | 0.58 | 0.42 | 48.4 | 3.17 | 1774 | 406 | 362 | yes |
-| 1.00 | 1.00 | 0.58 | 0.55 | 48.4 | 3.85 | 1780 | 384 | 364 | yes |
-| 1.00 | 0.50 | 0.42 | 0.42 | 50.0 | 3.52 | 1031 | 384 | 390 | yes |
-| 1.00 | 0.50 | 0.42 | 0.55 | 50.0 | 4.22 | 1035 | 341 | 392 | yes |
-| 1.00 | 0.50 | 0.50 | 0.42 | 48.4 | 3.51 | 977 | 384 | 361 | yes |
-| 1.00 | 0.50 | 0.50 | 0.55 | 48.4 | 4.21 | 981 | 362 | 363 | yes |
-| 1.00 | 0.50 | 0.58 | 0.42 | 48.4 | 3.49 | 949 | 384 | 338 | yes |
-| 1.00 | 0.50 | 0.58 | 0.55 | 48.4 | 4.20 | 952 | 362 | 340 | yes |
+| 0.35 | 0.35 | 0.42 | 0.42 | 59.4 | 2.00 | 861 | 362 | 355 | yes |
+| 0.35 | 0.35 | 0.42 | 0.55 | 59.4 | 2.38 | 864 | 341 | 357 | yes |
+| 0.35 | 0.35 | 0.50 | 0.42 | 56.2 | 2.01 | 759 | 362 | 326 | yes |
+| 0.35 | 0.35 | 0.50 | 0.55 | 56.2 | 2.39 | 762 | 341 | 327 | yes |
+| 0.35 | 0.35 | 0.58 | 0.42 | 54.7 | 2.15 | 713 | 362 | 304 | yes |
+| 0.35 | 0.35 | 0.58 | 0.55 | 54.7 | 2.40 | 717 | 341 | 305 | yes |
+| 0.50 | 0.50 | 0.42 | 0.42 | 54.7 | 2.46 | 935 | 362 | 355 | yes |
+| 0.50 | 0.50 | 0.42 | 0.55 | 54.7 | 2.93 | 939 | 341 | 357 | yes |
+| 0.50 | 0.50 | 0.50 | 0.42 | 53.1 | 2.76 | 901 | 384 | 329 | yes |
+| 0.50 | 0.50 | 0.50 | 0.55 | 53.1 | 2.94 | 904 | 341 | 330 | yes |
+| 0.50 | 0.50 | 0.58 | 0.42 | 51.6 | 3.00 | 886 | 384 | 308 | yes |
+| 0.50 | 0.50 | 0.58 | 0.55 | 51.6 | 2.94 | 889 | 362 | 309 | yes |
+| 0.70 | 0.70 | 0.42 | 0.42 | 51.6 | 2.83 | 1199 | 384 | 367 | yes |
+| 0.70 | 0.70 | 0.42 | 0.55 | 51.6 | 3.40 | 1204 | 362 | 369 | yes |
+| 0.70 | 0.70 | 0.50 | 0.42 | 50.0 | 2.83 | 1188 | 384 | 341 | yes |
+| 0.70 | 0.70 | 0.50 | 0.55 | 50.0 | 3.40 | 1192 | 362 | 343 | yes |
+| 0.70 | 0.70 | 0.58 | 0.42 | 50.0 | 2.85 | 1189 | 406 | 320 | yes |
+| 0.70 | 0.70 | 0.58 | 0.55 | 50.0 | 3.40 | 1193 | 362 | 322 | yes |
+| 1.00 | 1.00 | 0.42 | 0.42 | 50.0 | 3.42 | 1708 | 406 | 394 | yes |
+| 1.00 | 1.00 | 0.42 | 0.55 | 50.0 | 3.87 | 1714 | 384 | 396 | yes |
+| 1.00 | 1.00 | 0.50 | 0.42 | 48.4 | 3.36 | 1713 | 406 | 366 | yes |
+| 1.00 | 1.00 | 0.50 | 0.55 | 48.4 | 3.86 | 1720 | 384 | 368 | yes |
+| 1.00 | 1.00 | 0.58 | 0.42 | 46.9 | 3.17 | 1727 | 428 | 344 | yes |
+| 1.00 | 1.00 | 0.58 | 0.55 | 46.9 | 3.85 | 1733 | 384 | 345 | yes |
+| 1.00 | 0.50 | 0.42 | 0.42 | 50.0 | 3.52 | 934 | 384 | 366 | yes |
+| 1.00 | 0.50 | 0.42 | 0.55 | 50.0 | 4.22 | 939 | 362 | 368 | yes |
+| 1.00 | 0.50 | 0.50 | 0.42 | 48.4 | 3.51 | 908 | 384 | 342 | yes |
+| 1.00 | 0.50 | 0.50 | 0.55 | 48.4 | 4.21 | 911 | 362 | 344 | yes |
+| 1.00 | 0.50 | 0.58 | 0.42 | 46.9 | 3.50 | 898 | 384 | 323 | yes |
+| 1.00 | 0.50 | 0.58 | 0.55 | 46.9 | 4.20 | 902 | 362 | 325 | yes |
 
 ss, 1.60 V, 100 C:
 
 | keeper L | cross L | tree W | precharge W | noise margin | float | follow | precharge | delay | every bench |
 |---|---|---|---|---|---|---|---|---|---|
-| 0.35 | 0.35 | 0.42 | 0.42 | 70.3 | 2.71 | fails | 494 | 722 | no |
-| 0.35 | 0.35 | 0.42 | 0.55 | 70.3 | 3.24 | fails | 472 | 726 | no |
-| 0.35 | 0.35 | 0.50 | 0.42 | 65.6 | 2.71 | fails | 516 | 591 | no |
-| 0.35 | 0.35 | 0.50 | 0.55 | 65.6 | 3.24 | fails | 472 | 594 | no |
-| 0.35 | 0.35 | 0.58 | 0.42 | 62.5 | 2.70 | 1531 | 516 | 529 | yes |
-| 0.35 | 0.35 | 0.58 | 0.55 | 62.5 | 3.25 | 1537 | 472 | 532 | yes |
-| 0.50 | 0.50 | 0.42 | 0.42 | 65.6 | 3.23 | 3171 | 516 | 674 | yes |
-| 0.50 | 0.50 | 0.42 | 0.55 | 65.6 | 3.88 | 3142 | 472 | 678 | yes |
-| 0.50 | 0.50 | 0.50 | 0.42 | 60.9 | 3.22 | 1660 | 516 | 573 | yes |
-| 0.50 | 0.50 | 0.50 | 0.55 | 60.9 | 3.87 | 1666 | 472 | 576 | yes |
-| 0.50 | 0.50 | 0.58 | 0.42 | 57.8 | 3.21 | 1516 | 538 | 521 | yes |
-| 0.50 | 0.50 | 0.58 | 0.55 | 57.8 | 3.86 | 1522 | 494 | 524 | yes |
-| 0.70 | 0.70 | 0.42 | 0.42 | 60.9 | 3.60 | 2165 | 538 | 672 | yes |
-| 0.70 | 0.70 | 0.42 | 0.55 | 60.9 | 4.46 | 2173 | 494 | 677 | yes |
-| 0.70 | 0.70 | 0.50 | 0.42 | 56.2 | 3.58 | 1997 | 538 | 582 | yes |
-| 0.70 | 0.70 | 0.50 | 0.55 | 56.2 | 4.46 | 2005 | 494 | 586 | yes |
-| 0.70 | 0.70 | 0.58 | 0.42 | 54.7 | 3.58 | 1959 | 559 | 533 | yes |
-| 0.70 | 0.70 | 0.58 | 0.55 | 54.7 | 4.47 | 1967 | 494 | 537 | yes |
-| 1.00 | 1.00 | 0.42 | 0.42 | 56.2 | 4.37 | 2983 | 559 | 705 | yes |
-| 1.00 | 1.00 | 0.42 | 0.55 | 56.2 | 5.47 | 2993 | 516 | 710 | yes |
-| 1.00 | 1.00 | 0.50 | 0.42 | 53.1 | 4.36 | 2923 | 581 | 616 | yes |
-| 1.00 | 1.00 | 0.50 | 0.55 | 53.1 | 5.46 | 2933 | 516 | 621 | yes |
-| 1.00 | 1.00 | 0.58 | 0.42 | 51.6 | 4.36 | 2935 | 581 | 567 | yes |
-| 1.00 | 1.00 | 0.58 | 0.55 | 51.6 | 5.46 | 2946 | 538 | 571 | yes |
-| 1.00 | 0.50 | 0.42 | 0.42 | 56.2 | 4.74 | 1906 | 538 | 649 | yes |
-| 1.00 | 0.50 | 0.42 | 0.55 | 56.2 | 5.90 | 1912 | 494 | 654 | yes |
-| 1.00 | 0.50 | 0.50 | 0.42 | 53.1 | 4.73 | 1585 | 538 | 571 | yes |
-| 1.00 | 0.50 | 0.50 | 0.55 | 53.1 | 5.89 | 1590 | 494 | 575 | yes |
-| 1.00 | 0.50 | 0.58 | 0.42 | 51.6 | 4.72 | 1498 | 538 | 528 | yes |
-| 1.00 | 0.50 | 0.58 | 0.55 | 51.6 | 5.88 | 1504 | 494 | 532 | yes |
+| 0.35 | 0.35 | 0.42 | 0.42 | 67.2 | 2.71 | fails | 516 | 628 | no |
+| 0.35 | 0.35 | 0.42 | 0.55 | 67.2 | 3.24 | fails | 472 | 631 | no |
+| 0.35 | 0.35 | 0.50 | 0.42 | 62.5 | 2.71 | 1445 | 516 | 534 | yes |
+| 0.35 | 0.35 | 0.50 | 0.55 | 62.5 | 3.24 | 1449 | 472 | 536 | yes |
+| 0.35 | 0.35 | 0.58 | 0.42 | 60.9 | 2.71 | 1187 | 538 | 486 | yes |
+| 0.35 | 0.35 | 0.58 | 0.55 | 60.9 | 3.25 | 1191 | 494 | 489 | yes |
+| 0.50 | 0.50 | 0.42 | 0.42 | 62.5 | 3.23 | 1695 | 538 | 605 | yes |
+| 0.50 | 0.50 | 0.42 | 0.55 | 62.5 | 3.88 | 1701 | 494 | 608 | yes |
+| 0.50 | 0.50 | 0.50 | 0.42 | 59.4 | 3.22 | 1441 | 538 | 527 | yes |
+| 0.50 | 0.50 | 0.50 | 0.55 | 59.4 | 3.87 | 1447 | 494 | 529 | yes |
+| 0.50 | 0.50 | 0.58 | 0.42 | 56.2 | 3.21 | 1383 | 538 | 485 | yes |
+| 0.50 | 0.50 | 0.58 | 0.55 | 56.2 | 3.86 | 1388 | 494 | 488 | yes |
+| 0.70 | 0.70 | 0.42 | 0.42 | 59.4 | 3.60 | 1951 | 559 | 612 | yes |
+| 0.70 | 0.70 | 0.42 | 0.55 | 59.4 | 4.46 | 1960 | 494 | 616 | yes |
+| 0.70 | 0.70 | 0.50 | 0.42 | 56.2 | 3.58 | 1872 | 559 | 539 | yes |
+| 0.70 | 0.70 | 0.50 | 0.55 | 56.2 | 4.46 | 1881 | 516 | 543 | yes |
+| 0.70 | 0.70 | 0.58 | 0.42 | 53.1 | 3.58 | 1866 | 559 | 500 | yes |
+| 0.70 | 0.70 | 0.58 | 0.55 | 53.1 | 4.47 | 1873 | 516 | 502 | yes |
+| 1.00 | 1.00 | 0.42 | 0.42 | 56.2 | 4.37 | 2840 | 581 | 647 | yes |
+| 1.00 | 1.00 | 0.42 | 0.55 | 56.2 | 5.47 | 2850 | 538 | 651 | yes |
+| 1.00 | 1.00 | 0.50 | 0.42 | 53.1 | 4.36 | 2824 | 581 | 573 | yes |
+| 1.00 | 1.00 | 0.50 | 0.55 | 53.1 | 5.46 | 2834 | 538 | 577 | yes |
+| 1.00 | 1.00 | 0.58 | 0.42 | 51.6 | 4.36 | 2856 | 603 | 532 | yes |
+| 1.00 | 1.00 | 0.58 | 0.55 | 51.6 | 5.46 | 2866 | 538 | 535 | yes |
+| 1.00 | 0.50 | 0.42 | 0.42 | 56.2 | 4.74 | 1573 | 538 | 599 | yes |
+| 1.00 | 0.50 | 0.42 | 0.55 | 56.2 | 5.90 | 1580 | 494 | 603 | yes |
+| 1.00 | 0.50 | 0.50 | 0.42 | 53.1 | 4.73 | 1425 | 559 | 535 | yes |
+| 1.00 | 0.50 | 0.50 | 0.55 | 53.1 | 5.89 | 1431 | 516 | 538 | yes |
+| 1.00 | 0.50 | 0.58 | 0.42 | 51.6 | 4.72 | 1387 | 559 | 499 | yes |
+| 1.00 | 0.50 | 0.58 | 0.55 | 51.6 | 5.88 | 1392 | 516 | 502 | yes |
 
-The noise margin passes everywhere with room: the lowest is 48.4 % of vdd at tt, against the 25 %
-required. It grows as the keeper gets shorter and the tree nfets narrower, and it is larger at ss
-than at tt in % of vdd. The floating pair passes at every point, and its outputs that should stay
-low peak at 5.90 mV or less.
-
-Static evaluation fails at ss at the four points with 0.35 um lengths and tree nfets of 0.42 um or
-0.50 um, because the tree that now conducts does not pull its node down against the keeper and the
-cross-coupled pfet. With 0.42 um tree nfets the carry outputs stay where they were in six of the
-eight swaps, and with 0.50 um in the two from 001 and from 110, so the sum outputs stay too. With
-0.50 um tree nfets and 0.55 um precharge pfets the carry output crosses vdd/2 4.9 ns after the
-swap, but ends at 1.07 V. With 0.58 um tree nfets the same lengths pass.
+Static evaluation fails at ss at the two points with 0.35 um lengths and 0.42 um tree nfets: the
+tree that now conducts does not pull its node down against the keeper and the cross-coupled pfet,
+so an output stays at its old level. With 0.50 um tree nfets the same lengths pass.
 
 ## Choice: keeper and cross-coupled L 0.50, tree nfets 0.58, precharge pfets 0.42
 
 The rule, applied by `run.py`: among the points that meet every bench at both corners, the one with
 the smallest worst evaluation delay at ss wins, then the one with the smallest at tt, then the
-smallest gate area. 26 of the 30 points qualify. The fastest at ss are:
+smallest gate area. 28 of the 30 points qualify. The fastest at ss are:
 
 | keeper L | cross L | tree W | precharge W | ss delay | tt delay | gate area (um^2) |
 |---|---|---|---|---|---|---|
-| 0.50 | 0.50 | 0.58 | 0.42 | 521 | 324 | 6.072 |
-| 0.50 | 0.50 | 0.58 | 0.55 | 524 | 326 | 6.150 |
-| 1.00 | 0.50 | 0.58 | 0.42 | 528 | 338 | 6.912 |
-| 0.35 | 0.35 | 0.58 | 0.42 | 529 | 322 | 5.568 |
-| 0.70 | 0.70 | 0.58 | 0.42 | 533 | 337 | 6.744 |
-| 1.00 | 1.00 | 0.58 | 0.42 | 567 | 362 | 7.752 |
+| 0.50 | 0.50 | 0.58 | 0.42 | 485 | 308 | 5.202 |
+| 0.35 | 0.35 | 0.58 | 0.42 | 486 | 304 | 4.698 |
+| 0.50 | 0.50 | 0.58 | 0.55 | 488 | 309 | 5.280 |
+| 0.35 | 0.35 | 0.58 | 0.55 | 489 | 305 | 4.776 |
+| 1.00 | 0.50 | 0.58 | 0.42 | 499 | 323 | 6.042 |
+| 0.70 | 0.70 | 0.58 | 0.42 | 500 | 320 | 5.874 |
 
-- At the chosen point the worst delay is that of S and S_N, 324 ps at tt and 521 ps at ss, against
-  165 ps and 261 ps for the carry outputs, because the sum trees wait for the carry.
+- At the chosen point the worst delay is that of S and S_N, 308 ps at tt and 485 ps at ss, against
+  154 ps and 239 ps for the carry outputs, because the sum trees wait for the carry.
 - The tree width sets most of the delay. With 0.50 um keeper and cross-coupled lengths and 0.42 um
-  precharge pfets, the ss delay is 674 ps at 0.42 um, 573 ps at 0.50 um and 521 ps at 0.58 um, the
+  precharge pfets, the ss delay is 605 ps at 0.42 um, 527 ps at 0.50 um and 485 ps at 0.58 um, the
   widest single finger.
-- The lengths have an optimum inside the sweep. With 0.58 um tree nfets and 0.42 um precharge pfets,
-  the ss delay is 529, 521, 533 and 567 ps at 0.35, 0.50, 0.70 and 1.00 um. The cross-coupled length
-  counts for more than the keeper's: a 1.00 um keeper with a 0.50 um cross-coupled pfet gives
-  528 ps, within 7 ps of 0.50 um for both.
-- The 0.35 um lengths are 2 ps faster at tt but 8 ps slower at ss, and at narrower trees they fail
+- With 0.58 um tree nfets and 0.42 um precharge pfets, the ss delay is 486, 485, 500 and 532 ps at
+  lengths of 0.35, 0.50, 0.70 and 1.00 um. The cross-coupled length counts for more than the
+  keeper's: a 1.00 um keeper with a 0.50 um cross-coupled pfet gives 499 ps.
+- The 0.35 um lengths are 4 ps faster at tt and 1 ps slower at ss, and with 0.42 um trees they fail
   static evaluation at ss. The chosen 0.50 um lengths pass static evaluation at every tree width.
 - The 0.55 um precharge pfet shortens the least CLK low time at ss from 538 ps to 494 ps, at a cost
   of 3 ps of evaluation delay at ss. No limit is placed on the precharge width, so the rule keeps
@@ -264,41 +258,34 @@ node's partner high and low (the worst state of each is named by the other pairs
 
 | corner | idle rail | partner high: state | margin | % | partner low: state | margin | % |
 |---|---|---|---|---|---|---|---|
-| tt | A | B=- CI=0 | 0.956 | 53.1 | B=0 CI=0 | 1.125 | 62.5 |
-| tt | A_N | B=- CI=1 | 0.956 | 53.1 | B=1 CI=1 | 1.125 | 62.5 |
-| tt | B | A=- CI=0 | 0.956 | 53.1 | A=0 CI=0 | 1.125 | 62.5 |
-| tt | B_N | A=- CI=1 | 0.956 | 53.1 | A=0 CI=0 | 1.125 | 62.5 |
-| tt | CI | A=- B=0 | 0.956 | 53.1 | A=1 B=1 | 1.069 | 59.4 |
-| tt | CI_N | A=- B=0 | 0.956 | 53.1 | A=0 B=0 | 1.069 | 59.4 |
-| ss | A | B=- CI=0 | 0.925 | 57.8 | B=0 CI=0 | 1.100 | 68.8 |
-| ss | A_N | B=- CI=1 | 0.925 | 57.8 | B=1 CI=1 | 1.100 | 68.8 |
-| ss | B | A=- CI=0 | 0.925 | 57.8 | A=1 CI=0 | 1.075 | 67.2 |
-| ss | B_N | A=- CI=1 | 0.925 | 57.8 | A=0 CI=0 | 1.075 | 67.2 |
-| ss | CI | A=- B=0 | 0.925 | 57.8 | A=1 B=1 | 1.025 | 64.1 |
-| ss | CI_N | A=- B=0 | 0.925 | 57.8 | A=0 B=0 | 1.025 | 64.1 |
+| tt | A | B=- CI=0 | 0.928 | 51.6 | B=0 CI=0 | 1.097 | 60.9 |
+| tt | A_N | B=- CI=1 | 0.928 | 51.6 | B=1 CI=1 | 1.097 | 60.9 |
+| tt | B | A=- CI=0 | 0.928 | 51.6 | A=0 CI=0 | 1.097 | 60.9 |
+| tt | B_N | A=- CI=1 | 0.928 | 51.6 | A=0 CI=1 | 1.097 | 60.9 |
+| tt | CI | A=- B=0 | 0.928 | 51.6 | A=1 B=1 | 1.069 | 59.4 |
+| tt | CI_N | A=- B=0 | 0.928 | 51.6 | A=0 B=0 | 1.069 | 59.4 |
+| ss | A | B=- CI=0 | 0.900 | 56.2 | B=0 CI=0 | 1.050 | 65.6 |
+| ss | A_N | B=- CI=1 | 0.900 | 56.2 | B=1 CI=1 | 1.050 | 65.6 |
+| ss | B | A=- CI=0 | 0.900 | 56.2 | A=0 CI=0 | 1.050 | 65.6 |
+| ss | B_N | A=- CI=1 | 0.900 | 56.2 | A=0 CI=1 | 1.050 | 65.6 |
+| ss | CI | A=- B=0 | 0.900 | 56.2 | A=1 B=1 | 1.025 | 64.1 |
+| ss | CI_N | A=- B=0 | 0.900 | 56.2 | A=0 B=0 | 1.025 | 64.1 |
 
 | corner | float: highest low output (mV) | float: lowest high node at 100 ns, at the end (V) | static: settled error (mV) | static: slowest 50 % (ps) | static: slowest into the band (ps) | precharge from 000, 111 (ps) | delay CO, CO_N, S, S_N (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.70 | 1.8000, 1.7998 | 0.010 | 887 | 942 | 362, 362 | 165, 165, 324, 324 |
-| ss | 3.21 | 1.5998, 1.5997 | 0.010 | 1436 | 1516 | 538, 538 | 261, 261, 521, 521 |
+| tt | 3.00 | 1.8000, 1.7998 | 0.010 | 832 | 886 | 384, 384 | 154, 154, 308, 308 |
+| ss | 3.21 | 1.5998, 1.5997 | 0.010 | 1303 | 1383 | 538, 538 | 239, 239, 485, 485 |
 
 The slowest output in static evaluation is S after the swap from 001, at both corners.
 
-## Changes to cells/drd_fa_1.spice
+## Sizes in cells/drd_fa_1.spice
 
-| instances | now | chosen |
-|---|---|---|
-| XNC0-XNC9, XNS0-XNS13, XNF0-XNF13 (tree and foot nfets) | w=0.55 | w=0.58 |
-| XPK0-XPK3 (keepers) | l=0.70 | l=0.50 |
-| XPX0-XPX3 (cross-coupled pfets) | l=0.70 | l=0.50 |
-
-The precharge pfets (0.42 um), the widths of the keepers and cross-coupled pfets (0.42 um) and the
-output inverters (0.55 um nfet, 2 x 0.42 um pfet) stay as they are. Every device stays one finger.
+The cell holds the chosen point: tree and foot nfets w=0.58 (the foot as two fingers), keepers and
+cross-coupled pfets 0.42/0.50, precharge pfets 0.42/0.15, and output inverters of a 0.55 um nfet
+and a pfet of two 0.42 um fingers.
 
 ## Not run
 
-- The sizes of the cell itself (tree nfets of 0.55 um with 0.70 um pfets) are not a point of the
-  sweep, so its own figures are not given here.
 - No layout or extraction. The schematic has no AD/AS/PD/PS, so junction and wiring capacitance
   are missing, and the dynamic nodes and the stack nodes carry more of both in the drawn cell.
   Charge sharing between a node and its stack is therefore understated.
