@@ -1,18 +1,16 @@
 """drd_fa_1: the dual-rail domino full adder, drawn in the source template.
 
-The left half holds every device of the true rails and the right half is its mirror image in the
-complement rails, so that each input pair is wired in one half only. From the outer edge inwards a
-half holds one P strip with dc's keeper, the CO and S inverters and ds's keeper (the inverters'
-nfets share VGND below it), the tree strip of ds's A.B.CI stack and dc's tree, the strip of ds's
-CO_N branches, and the shared foot (two fingers) under a P strip of both precharge pfets and the
-cross-coupled pfets of this half's nodes. The cross-coupled gates take the other half's nodes at
-the centre.
+The left half holds the devices of the true rails and the right half mirrors it in the complement
+rails, so that each input pair is wired in one half only. From the outer edge inwards: the P strip
+of dc's keeper, the CO and S inverters and ds's keeper over the inverters' nfets; the tree strip
+of ds's A.B.CI stack and dc's tree; the strip of ds's CO_N branches; the two-finger foot under
+both precharge pfets, then the cross-coupled pfets, whose gates take the other half's nodes.
 
-Tracks over the trees: f on met1 n0, where an mcon stands on each f region's own li1; B on met1
-n1, A on met1 p0 and CI on met1 p1, each reached from its poly contacts; x and w on met1 ch. ds
+The P band over the trees holds no diffusion, so the A and CI gates are contacted there: A on p1
+with li1 down to its met1 on p0, CI on p0 with li1 up to its met1 on p1. B is contacted in the
+channel and runs on met1 n1, f on met1 n0 (an mcon on each f region's li1), x and w on li1 ch. ds
 runs on met2 n1 and dc on met2 ch. CO crosses to the other half on met2 p1 and CO_N comes back on
-met2 p0; in the right half the two swap, which is what the OUT and IN track names stand for. CLK
-joins the two feet on met1 ch.
+met2 p0, swapped in the right half (the OUT and IN tracks). CLK joins the two feet on met1 ch.
 """
 from targe.draw import Stick, gate, region
 
@@ -75,7 +73,7 @@ class Half:
                 a, b = (c(b), c(a)) if mirrored else (c(a), c(b))
                 s.hwire(n(net), t(track), a, b, **kw)
             elif what == "polycon":
-                s.polycon(n(args[0]), c(args[1]))
+                s.polycon(n(args[0]), c(args[1]), t(args[2]) if len(args) > 2 else None)
             elif what == "polylink":
                 s.polylink(n(args[0]), c(args[1]), c(args[2]))
             elif what == "pin":
@@ -95,6 +93,12 @@ def contact(h, net, gate_col, con_col, track):
     h.polycon(net, con_col)
     h.polylink(net, gate_col, con_col)
     h.vwire(net, con_col, "polycon", f"track:{track}")
+
+
+def raised(h, net, col, at, to):
+    """A poly contact raised onto track at over the tree, its li1 running to the met1 on track to."""
+    h.polycon(net, col, at)
+    h.vwire(net, col, "polycon", f"track:{to}")
 
 
 def half():
@@ -141,39 +145,42 @@ def half():
     h.hwire("ds", "n0", "cds", "ds1", layer="met1")
 
     # tree strip: ds's A.B.CI stack, then dc's tree
-    h.col("tA0", "cA0", "pA", "y1", "qB", "pB", "tB0", "cB0", "rB", "y2", "tC0", "f1", "cC0", "pC", "tC1", "x3",
-          "cB1", "tB1", "dcr", "jdcr", "cA1", "tA1", "x1", "tC2", "cC2", "f2", "tB2", "x2", "cB2")
+    h.col("tA0", "y1", "qB", "pB", "tB0", "cB0", "rB", "y2", "tC0", "f1", "tC1", "x3", "cB1", "tB1", "dcr",
+          "jdcr", "tA1", "x1", "pA", "tC2", "pC", "f2", "tB2", "x2", "cB2")
     h.strip("t1", "N", [region("ds1", "ds"), gate("tA0", "XNS0"), u("y1", "y1"), gate("tB0", "XNS1"),
                         u("y2", "y2"), gate("tC0", "XNS2"), region("f1", "f"), gate("tC1", "XNC4"),
                         u("x3", "x3"), gate("tB1", "XNC3"), region("dcr", "dc"), gate("tA1", "XNC0"),
                         region("x1", "x"), gate("tC2", "XNC2"), region("f2", "f"), gate("tB2", "XNC1"),
                         region("x2", "x")])
-    contact(h, "A", "tA0", "cA0", "p0")
+    raised(h, "A", "y1", "p1", "p0")
+    h.polylink("A", "tA0", "y1")
     contact(h, "B", "tB0", "cB0", "n0")
-    contact(h, "CI", "tC0", "cC0", "p1")
-    h.polylink("CI", "tC1", "cC0")
+    raised(h, "CI", "f1", "p0", "p1")
+    h.polylink("CI", "tC0", "f1")
+    h.polylink("CI", "tC1", "f1")
     contact(h, "B", "tB1", "cB1", "n1")
-    contact(h, "A", "tA1", "cA1", "p0")
-    contact(h, "CI", "tC2", "cC2", "p1")
+    raised(h, "A", "x1", "p1", "p0")
+    h.polylink("A", "tA1", "x1")
+    raised(h, "CI", "tC2", "p0", "p1")
     contact(h, "B", "tB2", "cB2", "n1")
     h.vwire("dc", "dcr", "strip:t1", "track:ch")
     h.hwire("dc", "ch", "dcr", "jdcr", layer="met1")
     h.vwire("x", "x1", "strip:t1", "track:ch")
     h.vwire("x", "x2", "strip:t1", "track:ch")
-    h.hwire("x", "ch", "x1", "x2", layer="met1")
+    h.hwire("x", "ch", "x1", "x2")
 
     # strip of ds's CO_N branches
-    h.col("f3", "tB3", "w1", "tC3", "cC3", "f4", "tA2", "cA2", "w2", "tN", "ds2", "jds2")
+    h.col("f3", "tB3", "w1", "tC3", "f4", "tA2", "w2", "tN", "ds2", "jds2")
     h.strip("t2", "N", [region("f3", "f"), gate("tB3", "XNS5"), region("w1", "w"), gate("tC3", "XNS6"),
                         region("f4", "f"), gate("tA2", "XNS4"), region("w2", "w"), gate("tN", "XNS3"),
                         region("ds2", "ds")])
     # its first gate shares the tree strip's last B contact, across the gap between the strips
     h.polylink("B", "tB3", "cB2")
-    contact(h, "CI", "tC3", "cC3", "p1")
-    contact(h, "A", "tA2", "cA2", "p0")
+    raised(h, "CI", "tC3", "p0", "p1")
+    raised(h, "A", "tA2", "p1", "p0")
     h.vwire("w", "w1", "strip:t2", "track:ch")
     h.vwire("w", "w2", "strip:t2", "track:ch")
-    h.hwire("w", "ch", "w1", "w2", layer="met1")
+    h.hwire("w", "ch", "w1", "w2")
     contact(h, "CO_N", "tN", "cN", "IN")
     h.hwire("CO_N", "IN", "cN", "jN", layer="met1")
 
@@ -206,13 +213,14 @@ def half():
     # f and the inputs on met1
     for a, b in (("f1", "f2"), ("f2", "f3"), ("f3", "f4"), ("f4", "f5"), ("f5", "f6")):
         h.hwire("f", "n0", a, b, layer="met1")
-    for net, track, taps in (("A", "p0", ("cA0", "cA1", "cA2")), ("B", "n1", ("cB0", "cB1", "cB2")),
-                             ("CI", "p1", ("cC0", "cC2", "cC3"))):
+    for net, track, taps in (("A", "p0", ("y1", "x1", "tA2")), ("B", "n1", ("cB0", "cB1", "cB2")),
+                             ("CI", "p1", ("f1", "tC2", "tC3"))):
         for a, b in zip(taps, taps[1:]):
             h.hwire(net, track, a, b, layer="met1")
-    for net, con, pin, track in (("A", "cA0", "pA", "p0"), ("CI", "cC0", "pC", "p1")):
-        h.hwire(net, track, con, pin)
-        h.pin(net, pin, track)
+    h.hwire("A", "p0", "x1", "pA")
+    h.pin("A", "pA", "p0")
+    h.hwire("CI", "p1", "tC2", "pC")
+    h.pin("CI", "pC", "p1")
     h.hwire("B", "n0", "qB", "cB0")
     h.hwire("B", "n0", "cB0", "rB")
     h.pin("B", "pB", "n0")

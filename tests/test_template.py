@@ -50,7 +50,11 @@ CASES_T8 = [
     ("licon.9 poly contact row to P band (npc moved along)", "channel.polycon_y", "licon.9",
      lambda t, R, k: {"channel.polycon_y": (y := t.bands["P"].y0 - R.nm("licon.polycon_pdiff_space")
                                             - R.nm("licon.size") // 2 + k),
-                      "channel.npc.y1": y + R.nm("licon.size") // 2 + R.nm("licon.npc_polycon_enclosure")},
+                      "channel.npc.y1": y + R.nm("licon.size") // 2 + R.nm("licon.npc_polycon_enclosure"),
+                      "wells.psdm.y0": t.bands["P"].y0 - R.nm("implant.diff_enclosure")},
+     True),
+    ("licon.9 psdm to the poly contact row", "wells.psdm", "licon.9",
+     lambda t, R, k: {"wells.psdm.y0": t.polycon_y + R.nm("licon.size") // 2 + R.nm("licon.polycon_psdm_space") - k},
      True),
     ("licon.15 npc below the poly contact", "channel.npc", "licon.15",
      lambda t, R, k: {"channel.npc.y0": t.polycon_y - R.nm("licon.size") // 2

@@ -12,7 +12,9 @@ template's tracks and bands (fixed in y):
   an mcon there) or on another met1 wire of its net;
 - met2 wires, horizontal on a track only: each end lands on met1 of its net through a via, at a
   column where no mcon stands;
-- poly contacts on a column in the channel, poly links from a gate column to a contact column;
+- poly contacts on a column in the channel, or raised onto a track of a band where no diffusion
+  of the other kind stands beside them; poly links from a gate column to a contact column, at the
+  contact's height;
 - pins on a column (x on the pin grid) and a track, each over a wire, contacted region or poly
   contact of its own net.
 A column shared by items of both bands holds them at one x. Everything here is template-free:
@@ -66,6 +68,7 @@ class HWire:
 class PolyContact:
     net: str
     col: str
+    track: str = None    # None: the channel's contact row
 
 
 @dataclass
@@ -105,8 +108,8 @@ class Stick:
     def hwire(self, net, track, a, b, layer="li1"):
         self.hwires.append(HWire(net, track, (a, b), layer))
 
-    def polycon(self, net, col):
-        self.polycons.append(PolyContact(net, col))
+    def polycon(self, net, col, track=None):
+        self.polycons.append(PolyContact(net, col, track))
 
     def polylink(self, net, gate_col, con_col):
         self.polylinks.append(PolyLink(net, (gate_col, con_col)))
@@ -176,8 +179,12 @@ class Stick:
             a, b = (self.index(c) for c in w.cols)
             if a >= b:
                 raise DrawError(f"horizontal wire {w.net} must run left to right", item=self.cell)
+        seen = set()
         for p in self.polycons:
             self.index(p.col)
+            if p.col in seen:
+                raise DrawError(f"two poly contacts on column {p.col}", item=self.cell)
+            seen.add(p.col)
         for p in self.pins:
             self.index(p.col)
             if not self.supports(p):
@@ -231,7 +238,7 @@ class Stick:
             for w in d["hwires"]:
                 st.hwire(w["net"], w["track"], w["cols"][0], w["cols"][1], w["layer"])
             for p in d["polycons"]:
-                st.polycon(p["net"], p["col"])
+                st.polycon(p["net"], p["col"], p.get("track"))
             for p in d["polylinks"]:
                 st.polylink(p["net"], p["cols"][0], p["cols"][1])
             for p in d["pins"]:

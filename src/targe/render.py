@@ -65,7 +65,8 @@ def rules_used():
               "mcon.size", "finger.nfet_min", "finger.pfet_min", "finger.nfet_01v8_min",
               "met1.width", "met1.space", "met1.mcon_enclosure", "met1.mcon_enclosure_end", "met1.area",
               "via.size", "via.met1_enclosure", "via.met1_enclosure_end", "met2.width",
-              "met2.via_enclosure", "met2.via_enclosure_end", "met2.area"}
+              "met2.via_enclosure", "met2.via_enclosure_end", "met2.area", "licon.npc_polycon_enclosure",
+              "npc.space", "implant.width", "implant.space", "licon.polycon_psdm_space"}
     return sorted(names)
 
 
@@ -211,6 +212,18 @@ class Renderer:
         return None
 
     # -- features ------------------------------------------------------------------------------
+    def polycon_y(self, p):
+        """The contact's centre: the channel's row, or the track it is raised onto. A raised contact
+        stands where its band holds no diffusion beside it (the spacings place it so), inside the
+        npc drawn from the channel to it, and in the P band psdm keeps licon.9 from it."""
+        if p.track is None:
+            return self.t.polycon_y
+        tr = self.t.track(p.track)
+        if tr.band not in ("N", "P"):
+            raise DrawError(f"poly contact of {p.net} on {p.col} is raised onto track {p.track}, which is "
+                            f"in no band", item=self.s.cell)
+        return tr.y
+
     def add(self, **kw):
         self.features.append(Feature(**kw))
 
@@ -264,14 +277,18 @@ class Renderer:
                     g = self.gate_poly.setdefault(key, [lo, hi, d.l])
                     g[0], g[1] = min(g[0], lo), max(g[1], hi)
         # Poly contacts and links join their gates' poly columns.
-        pc = t.polycon_y
         pad_x = hl + R.nm("licon.poly_enclosure")
         pad_y = hl + R.nm("licon.poly_enclosure_end")
         for p in s.polycons:
+            pc = self.polycon_y(p)
             self.add(cls="pcon", x0=-hl, x1=hl, y0=pc - hl, y1=pc + hl, net=p.net, owner="pcon:" + p.col, col=p.col)
             self.add(cls="poly", x0=-pad_x, x1=pad_x, y0=pc - pad_y, y1=pc + pad_y, net=p.net, owner="poly", col=p.col)
             li_x = hl + li_end
             self.add(cls="li1", x0=-li_x, x1=li_x, y0=pc - hl, y1=pc + hl, net=p.net, owner="li", col=p.col)
+            key = (p.col, p.net)
+            if key in self.gate_poly:
+                g = self.gate_poly[key]
+                g[0], g[1] = min(g[0], pc - pad_y), max(g[1], pc + pad_y)
         for link in s.polylinks:
             a, b = sorted(link.cols, key=s.index)
             gcol = link.cols[0]
@@ -279,6 +296,8 @@ class Renderer:
             if key not in self.gate_poly:
                 raise DrawError(f"poly link {link.net} starts on {gcol}, where no gate of {link.net} stands",
                                 item=s.cell)
+            con = [p for p in s.polycons if p.col == link.cols[1] and p.net == link.net]
+            pc = self.polycon_y(con[0]) if con else t.polycon_y
             g = self.gate_poly[key]
             g[0], g[1] = min(g[0], pc - pad_y), max(g[1], pc + pad_y)
             left = _half(g[2])
@@ -449,7 +468,9 @@ class Renderer:
             half = self.R.nm(f"{w.layer}.width") // 2
             return (y - half, y + half)
         if end == "polycon":
-            return (t.polycon_y - self.hl, t.polycon_y + self.hl)
+            con = [p for p in self.s.polycons if p.col == w.col and p.net == w.net]
+            y = self.polycon_y(con[0]) if con else t.polycon_y
+            return (y - self.hl, y + self.hl)
         raise DrawError(f"unknown wire end '{end}'", item=f"{self.s.cell} wire {w.net}")
 
     # -- constraints ---------------------------------------------------------------------------
@@ -621,9 +642,10 @@ class Renderer:
                 cell.add("nsdm", 0, b.y0, width, b.y1)
         else:
             cell.add("nsdm", 0, t.nsdm.y0, width, t.nsdm.y1)
-            cell.add("psdm", 0, t.psdm.y0, width, t.psdm.y1)
+            self.emit_psdm(cell, pos, width)
             if s.polycons:
                 cell.add("npc", 0, t.npc.y0, width, t.npc.y1)
+                self.emit_npc(cell, pos)
             # Body terminals: VPB on the nwell, VNB on the substrate (the kit's label layers).
             hm = R.nm("mcon.size") // 2
             cell.add("nwell.pin", t.pin_x0 - hm, H - hm, t.pin_x0 + hm, H + hm, "VPB")
@@ -650,6 +672,41 @@ class Renderer:
         if cell.on("met2"):
             self.check_area(cell, "met2")
         return cell
+
+    def raised(self, pos, band=None):
+        return [(pos[p.col], self.polycon_y(p)) for p in self.s.polycons
+                if p.track and (band is None or self.t.track(p.track).band == band)]
+
+    def emit_npc(self, cell, pos):
+        """npc from the channel's to each raised contact, by licon.15 around it; patches nearer
+        than npc.2 are drawn as one."""
+        t, R = self.t, self.R
+        e = self.hl + R.nm("licon.npc_polycon_enclosure")
+        boxes = sorted([xc - e, min(t.npc.y0, yc - e), xc + e, max(t.npc.y1, yc + e)]
+                       for xc, yc in self.raised(pos))
+        for b in _merged(boxes, R.nm("npc.space")):
+            cell.add("npc", *b)
+
+    def emit_psdm(self, cell, pos, width):
+        """psdm across the cell, notched from its lower edge up past each contact raised into the
+        P band by licon.9 (the contact keeps licon.9 + psd.5a from p diffusion, so the notch
+        leaves psd.5a around it); notches nearer than psd.2 are one notch."""
+        t, R = self.t, self.R
+        e = self.hl + R.nm("licon.polycon_psdm_space")
+        notches = _merged(sorted([xc - e, t.psdm.y0, xc + e, yc + e] for xc, yc in self.raised(pos, "P")),
+                          R.nm("implant.space"))
+        x = 0
+        for x0, _, x1, top in notches:
+            if x0 - x < R.nm("implant.width") or t.psdm.y1 - top < R.nm("implant.width"):
+                raise DrawError(f"the psdm notch of a raised poly contact at x {x0} to {x1} nm leaves psdm "
+                                f"narrower than {R.cite('implant.width')}", item=self.s.cell)
+            cell.add("psdm", x, t.psdm.y0, x0, t.psdm.y1)
+            cell.add("psdm", x0, top, x1, t.psdm.y1)
+            x = x1
+        if notches and width - x < R.nm("implant.width"):
+            raise DrawError(f"the psdm notch of a raised poly contact ends {width - x} nm from the cell "
+                            f"edge, under {R.cite('implant.width')}", item=self.s.cell)
+        cell.add("psdm", x, t.psdm.y0, width, t.psdm.y1)
 
     def check_rails(self, cell):
         """li1 of another net must clear the li1 rails by li.3, and met1 the met1 rails by m1.2
@@ -709,6 +766,18 @@ class Renderer:
                 r = piece[0]
                 raise DrawError(f"{layer} of {r.net} at ({r.x0}, {r.y0}) nm holds {area / 1e6:.5f} um^2, under "
                                 f"{rule.value} um^2 ({rule.rule}, {rule.source})", item=self.s.cell)
+
+
+def _merged(boxes, space):
+    """Boxes [x0, y0, x1, y1] sorted by x0, each run nearer than space in x drawn as its hull."""
+    out = []
+    for b in boxes:
+        if out and b[0] - out[-1][2] < space:
+            o = out[-1]
+            out[-1] = [o[0], min(o[1], b[1]), max(o[2], b[2]), max(o[3], b[3])]
+        else:
+            out.append(list(b))
+    return out
 
 
 def _fill_gaps(cell, layer, space, width):

@@ -253,6 +253,8 @@ def check(t, R):
               "poly contact {} from the N band")
     _at_least(t, "channel.polycon_y", P.y0 - con1, R.get("licon.polycon_pdiff_space"),
               "poly contact {} from the P band")
+    _at_least(t, "wells.psdm", t.psdm.y0 - con1, R.get("licon.polycon_psdm_space"),
+              "psdm {} from the poly contact")
     pad = half + R.nm("licon.poly_enclosure_end")
     _at_least(t, "channel.polycon_y", t.polycon_y - pad - N.y1, R.get("poly.diff_space"),
               "poly contact pad {} from the N band")
