@@ -120,6 +120,10 @@ A window that does not bracket the edge stops the characterisation with an error
 cell, corner, slews, load and side state. The value is the edge itself with no margin, since
 sign-off requires the cell to work at it and to be disturbed 30 % short of it.
 
+The Verilog view (``targe views``) writes each rail's pair as one timing check in the specify
+block, ``$setuphold (posedge CLK, negedge A, setup, hold)``, each limit the ``fall_constraint`` at
+the middle of its 3 x 3 table; a data arc's path takes its ``cell_rise`` for both edges.
+
 min_pulse_width_low
 -------------------
 

@@ -122,6 +122,17 @@ def t8(R):
 
 
 @pytest.fixture(scope="session")
+def t7(R):
+    return template.load(ROOT / "templates" / "t7.toml", R)
+
+
+@pytest.fixture(params=["t8", "t7"])
+def both(request, t8, t7):
+    """Each template in turn."""
+    return {"t8": t8, "t7": t7}[request.param]
+
+
+@pytest.fixture(scope="session")
 def drawn():
     """{name: (cell, stick, schematic)} of every source cell in t8; tests only read these."""
     return {name: build.draw(name, T8) for name in CELLS}

@@ -647,11 +647,33 @@ def test_the_verilog_of_a_domino_cell_compiles(both, lib_file, tmp_path):
     broken = lib_file.read_text().replace("cell_fall (", "cell_gone (", 1)
     with pytest.raises(CharError, match="cell_fall tables"):
         verilog.delays(liberty.read(broken), IDEAL, both["grid"].middle)
-    text = verilog.module(IDEAL, spec, paths, lib_file.name)
+    top = liberty.read(lib_file.read_text())
+    limits = verilog.checks(top, IDEAL)
+    assert sorted(limits) == ["A", "A_N", "B", "B_N"]
+    pin = top.one("cell", IDEAL).one("pin", "A")
+    for kind, at in (("setup_rising", 1), ("hold_rising", 2)):
+        g, = [t for t in pin.find("timing") if t.attrs.get("timing_type") == kind]
+        i1, i2, vals = liberty.table(g.one("fall_constraint"))
+        assert limits["A"][at] == vals[len(i1) // 2][len(i2) // 2]
+    # a domino cell's model without its limits, or limits on a pin that is no domino input, fails
+    with pytest.raises(CharError, match="setup and hold"):
+        verilog.module(IDEAL, spec, paths, lib_file.name)
+    with pytest.raises(CharError, match="setup and hold"):
+        verilog.module(IDEAL, spec, paths, lib_file.name, limits={**limits, "CLK": limits["A"]})
+    no_hold = re.sub(r'timing_type : "hold_rising";', 'timing_type : "hold_falling";', lib_file.read_text(), count=1)
+    with pytest.raises(CharError, match="needs a setup_rising and a hold_rising"):
+        verilog.checks(liberty.read(no_hold), IDEAL)
+    text = verilog.module(IDEAL, spec, paths, lib_file.name, limits=limits)
+    su, ho = limits["A"][1], limits["A"][2]
+    assert f"$setuphold (posedge CLK, negedge A, {su:.3f}, {ho:.3f});" in text
     v = tmp_path / f"{IDEAL}.v"
     v.write_text(text)
     comp = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "x"), str(v)], capture_output=True, text=True)
-    assert comp.returncode == 0 and not comp.stderr.strip(), comp.stdout + comp.stderr
+    # iverilog parses timing checks and warns that it does not simulate them, one line for each
+    lines = [line.strip() for line in comp.stderr.strip().splitlines()]
+    checks = [n for n, line in enumerate(text.splitlines(), 1) if "$setuphold" in line]
+    assert comp.returncode == 0 and lines == [f"{v}:{n}: warning: Timing checks are not supported." for n in checks], \
+        comp.stdout + comp.stderr
 
 
 def _constraint(r, pin="A", kind="hold_rising"):

@@ -2,8 +2,8 @@
 a wire that a refold left on a removed region, pins off their net, and pin directions in the LEF."""
 import pytest
 
-from conftest import CASES, ROOT
-from targe import compact, template
+from conftest import CASES
+from targe import compact
 from targe.cell import port_kinds
 from targe.draw import Stick, gate, region
 from targe.errors import DrawError
@@ -12,18 +12,7 @@ from targe.render import render
 from targe.retarget import plan as planmod
 from targe.retarget.remap import RemapError, refold
 
-T7 = ROOT / "templates" / "t7.toml"
 PFET = planmod.PFET
-
-
-@pytest.fixture(scope="module")
-def t7(R):
-    return template.load(T7, R)
-
-
-@pytest.fixture(params=["t8", "t7"])
-def both(request, t8, t7):
-    return {"t8": t8, "t7": t7}[request.param]
 
 
 def _gap(a, b):

@@ -7,8 +7,8 @@ import math
 import klayout.db as kdb
 import pytest
 
-from conftest import CASES, ROOT, write_rules
-from targe import compact, rules, template
+from conftest import CASES, write_rules
+from targe import compact, rules
 from targe.cell import Cell
 from targe.draw import Stick, gate, region
 from targe.errors import DrawError
@@ -18,18 +18,7 @@ from targe.retarget import plan as planmod
 from targe.retarget.remap import assign_tracks, remap
 from test_mag import _region, _top, read_mag, run_magic
 
-T7 = ROOT / "templates" / "t7.toml"
 SUPPLIES = ("VPWR", "VGND")
-
-
-@pytest.fixture(scope="module")
-def t7(R):
-    return template.load(T7, R)
-
-
-@pytest.fixture(params=["t8", "t7"])
-def both(request, t8, t7):
-    return {"t8": t8, "t7": t7}[request.param]
 
 
 def pass_3s():

@@ -3,26 +3,13 @@ met2, its vias and pads measured on the rendered shapes, the checks that refuse 
 past each limit, the join of same-net pads, and a poly link kept through a refold."""
 import pytest
 
-from conftest import CASES, ROOT
-from targe import template
+from conftest import CASES
 from targe.cell import Cell
 from targe.draw import Stick, gate, region
 from targe.errors import DrawError
 from targe.io import spice
 from targe.render import _fill_gaps, render
 from targe.retarget.remap import refold
-
-T7 = ROOT / "templates" / "t7.toml"
-
-
-@pytest.fixture(scope="module")
-def t7(R):
-    return template.load(T7, R)
-
-
-@pytest.fixture(params=["t8", "t7"])
-def both(request, t8, t7):
-    return {"t8": t8, "t7": t7}[request.param]
 
 
 def over_3s(met2=True):

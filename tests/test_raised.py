@@ -3,24 +3,11 @@ npc drawn from the channel's to them, the psdm notch that keeps licon.9 in the P
 of patches and notches just inside and outside their spacings, and the drawings that are refused."""
 import pytest
 
-from conftest import CASES, ROOT
-from targe import template
+from conftest import CASES
 from targe.draw import Stick, gate, region
 from targe.errors import DrawError, TemplateError
 from targe.io import spice
 from targe.render import _merged, render
-
-T7 = ROOT / "templates" / "t7.toml"
-
-
-@pytest.fixture(scope="module")
-def t7(R):
-    return template.load(T7, R)
-
-
-@pytest.fixture(params=["t8", "t7"])
-def both(request, t8, t7):
-    return {"t8": t8, "t7": t7}[request.param]
 
 
 def devices():

@@ -45,7 +45,55 @@ def figs(pins, cell="c"):
     return rc.figures(rc.delays(lib_text(cell, pins), cell, MID))
 
 
+def rise_only(related, rise, when):
+    """A domino data arc: an output rise and its transition, no fall tables."""
+    i1, i2 = f"{MID[0] / 2}, {MID[0]}", f"{MID[1]}, {MID[1] * 2}"
+    return (f'timing () {{ related_pin : "{related}"; timing_sense : positive_unate; when : "{when}"; '
+            f'cell_rise ("t") {{ index_1("{i1}"); index_2("{i2}"); values("0.001, 0.002", "{rise}, {rise * 2}"); }} }}')
+
+
+def domino(s_eval, s_pre, sn_eval, sn_pre, data=0.08):
+    return {"S": [arc("CLK", "positive_unate", s_eval, s_pre), rise_only("A", data, "B&CI")],
+            "S_N": [arc("CLK", "positive_unate", sn_eval, sn_pre), rise_only("A", data, "B_N&CI")]}
+
+
+def dfigs(pins, cell="d"):
+    return rc.figures(rc.delays(lib_text(cell, pins), cell, MID, clock="CLK"))
+
+
 # -- the figures -----------------------------------------------------------------------------------
+@pytest.mark.parametrize("s_eval, sn_eval", [(0.150, 0.120), (0.120, 0.150)])
+def test_domino_figures_come_from_the_clock_arcs(s_eval, sn_eval):
+    f = dfigs(domino(s_eval, 0.050, sn_eval, 0.040))
+    assert f["risefall CLK->S"] == pytest.approx(s_eval / 0.050)
+    assert f["risefall CLK->S_N"] == pytest.approx(sn_eval / 0.040)
+    assert f["skew CLK(rise)->S/S_N"] == pytest.approx(30.0)
+    assert f["skew CLK(fall)->S/S_N"] == pytest.approx(10.0)
+    # the rise-only data arcs from A give no ratio and, moving S and S_N under different side
+    # states, no skew
+    assert set(f) == {"risefall CLK->S", "risefall CLK->S_N", "skew CLK(rise)->S/S_N", "skew CLK(fall)->S/S_N"}
+
+
+def test_a_domino_data_arc_with_a_fall_table_fails():
+    pins = domino(0.15, 0.05, 0.12, 0.04)
+    pins["S"][1] = arc("A", "positive_unate", 0.08, 0.07, "B&CI")
+    with pytest.raises(rc.CheckError, match="holds a cell_fall"):
+        dfigs(pins)
+
+
+def test_a_domino_data_arc_without_its_rise_fails():
+    pins = domino(0.15, 0.05, 0.12, 0.04)
+    pins["S"][1] = pins["S"][1].replace("cell_rise", "rise_transition")
+    with pytest.raises(rc.CheckError, match="cannot read"):
+        dfigs(pins)
+
+
+def test_a_rise_only_arc_outside_a_domino_cell_fails():
+    with pytest.raises(rc.CheckError, match="cannot read"):
+        figs(domino(0.15, 0.05, 0.12, 0.04))
+
+
+
 def test_ratio_and_skew_figures_in_closed_form():
     f = figs(xor(0.050, 0.040, 0.045, 0.060))
     assert f["risefall A->X[!B&B_N]"] == pytest.approx(1.25)

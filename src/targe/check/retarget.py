@@ -1,7 +1,8 @@
 """The retarget check: each cell's balance in t7 held to its balance in t8, at every corner, from the
-Liberty just characterised. At the cell kind's middle grid point it takes, for every timing arc,
-the output's rise/fall delay ratio, and for every pair of outputs Y and Y_N moved by one input
-event, their true/complement skew (the difference of their 50 % delays). spec/spec.toml
+Liberty just characterised. At the cell kind's middle grid point it takes, for every timing arc
+with both edges, the output's rise/fall delay ratio, and for every pair of outputs Y and Y_N moved
+by one input event, their true/complement skew (the difference of their 50 % delays). A domino
+cell's data arcs have an output rise only, so its ratios and skews are those of its clock arcs. spec/spec.toml
 [retarget] bounds both: the ratio within risefall_tolerance of t8's, the skew no more than
 skew_margin_ps above t8's.
 
@@ -57,9 +58,10 @@ def _at(g, point, what):
     raise CheckError(f"{what} has no entry at slew {point[0]} ns, load {point[1]} pF")
 
 
-def delays(text, cell, point, path=None):
+def delays(text, cell, point, path=None, clock=None):
     """{(output, related pin, when): {"sense", "rise", "fall"}} of one cell in a Liberty text, in ns
-    at the grid point (slew, load)."""
+    at the grid point (slew, load). In a domino cell (clock given) an arc from a data input has an
+    output rise only, and its fall is None; an arc of any other kind holds both tables."""
     try:
         top = liberty.read(text)
         c = top.one("cell", cell)
@@ -77,8 +79,14 @@ def delays(text, cell, point, path=None):
                 sense = t.attrs.get("timing_sense")
                 if sense not in ("positive_unate", "negative_unate"):
                     raise CheckError(f"{what}: timing_sense {sense!r}")
-                out[key] = {"sense": sense, "rise": _at(t.one("cell_rise"), point, f"{what} cell_rise"),
-                            "fall": _at(t.one("cell_fall"), point, f"{what} cell_fall")}
+                rise = _at(t.one("cell_rise"), point, f"{what} cell_rise")
+                if clock is not None and key[1] != clock:
+                    if t.find("cell_fall"):
+                        raise CheckError(f"{what}: a domino data arc holds a cell_fall")
+                    fall = None
+                else:
+                    fall = _at(t.one("cell_fall"), point, f"{what} cell_fall")
+                out[key] = {"sense": sense, "rise": rise, "fall": fall}
     except (liberty.LibertyError, ValueError, IndexError) as exc:
         raise CheckError(f"cannot read cell {cell}: {exc}", path=path) from None
     except CheckError as exc:
@@ -94,18 +102,20 @@ def _edge(sense, input_edge):
 
 
 def figures(arcs):
-    """{name: value}: the rise/fall ratio of each arc, and for each output Y with a partner Y_N the
-    skew (ps) of each input edge of each arc they share."""
+    """{name: value}: the rise/fall ratio of each arc that has both, and for each output Y with a
+    partner Y_N the skew (ps) of each input edge of each arc they share and both time."""
     out = {}
     for (y, rel, when), a in sorted(arcs.items()):
         tag = f"{rel}->{y}{'[' + when + ']' if when else ''}"
-        out[f"risefall {tag}"] = a["rise"] / a["fall"]
+        if a["fall"] is not None:
+            out[f"risefall {tag}"] = a["rise"] / a["fall"]
         partner = (y + "_N", rel, when)
         if partner in arcs:
             b = arcs[partner]
             for e in ("rise", "fall"):
-                out[f"skew {rel}({e})->{y}/{y}_N{'[' + when + ']' if when else ''}"] = \
-                    abs(a[_edge(a["sense"], e)] - b[_edge(b["sense"], e)]) * 1000.0
+                ta, tb = a[_edge(a["sense"], e)], b[_edge(b["sense"], e)]
+                if ta is not None and tb is not None:
+                    out[f"skew {rel}({e})->{y}/{y}_N{'[' + when + ']' if when else ''}"] = abs(ta - tb) * 1000.0
     return out
 
 
@@ -156,7 +166,7 @@ def run(lib_dir=ROOT / "build" / "lib", pending=ROOT / "signoff" / "pending", ro
                     text = path.read_text()
                 except FileNotFoundError:
                     raise CheckError("Liberty not found: characterise first", path=path) from None
-                found.append(figures(delays(text, f"{lib.name}__{short}", point, path)))
+                found.append(figures(delays(text, f"{lib.name}__{short}", point, path, spec.clock)))
             for m in judge(found[0], found[1], tol, margin):
                 misses.setdefault(short, []).append(f"{corner.name}: {m}")
     for short in sorted(cells | rows):

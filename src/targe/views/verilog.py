@@ -4,8 +4,9 @@ the output, and a specify block whose delays come from the typical corner's Libe
 (rise, fall) is the cell_rise and cell_fall entry at the middle of the table's index, which a
 comment names. An arc that the Liberty splits by `when` becomes one conditional path for each of
 its timing groups, `if (sdf_cond)`, so that each side state takes its own delays. A domino data
-input's arc has a rise only, which stands for both edges, and setup and hold groups are left to
-the Liberty. A cell with no signal pins (the tap) is a module of supply ports alone.
+input's arc has a rise only, which stands for both edges; its setup and hold on the clock become a
+$setuphold of the input's fall on the clock's rise, each limit the fall_constraint at the middle of
+its table. A cell with no signal pins (the tap) is a module of supply ports alone.
 """
 from pathlib import Path
 
@@ -28,14 +29,18 @@ def _at(index, value, what, cell):
     raise VerilogError(f"{what} {value:g} is not in the table's index {index}", cell=cell)
 
 
+def _cell(lib_group, cell):
+    try:
+        return lib_group.one("cell", cell)
+    except CharError as exc:
+        raise VerilogError(str(exc), cell=cell) from None
+
+
 def delays(lib_group, cell, middle):
     """{(related, output): [(when, sense, rise ns, fall ns, note), ...]} from the Liberty's tables of a
     cell, one entry for each timing group (when "" for an arc that is not split), each the table's
     entry at middle = (slew ns, load pF), the middle point of spec/spec.toml [char]."""
-    try:
-        c = lib_group.one("cell", cell)
-    except CharError as exc:
-        raise VerilogError(str(exc), cell=cell) from None
+    c = _cell(lib_group, cell)
     out = {}
     for pin in c.find("pin"):
         for t in pin.find("timing"):
@@ -70,10 +75,44 @@ def delays(lib_group, cell, middle):
     return out
 
 
-def module(cell, spec, paths=None, source=None, header=()):
+def checks(lib_group, cell):
+    """{data pin: (clock, setup ns, hold ns, note)} from a domino cell's setup_rising and hold_rising
+    groups, each the fall_constraint entry at the middle of its table."""
+    c = _cell(lib_group, cell)
+    out = {}
+    for pin in c.find("pin"):
+        found = {}
+        for t in pin.find("timing"):
+            kind = t.attrs.get("timing_type", "combinational")
+            if kind not in ("setup_rising", "hold_rising"):
+                continue
+            tables = t.find("fall_constraint")
+            if len(tables) != 1 or t.find("rise_constraint") or kind in found:
+                raise VerilogError(f"{kind} of {pin.args[0]} is not one fall_constraint", cell=cell)
+            i1, i2, v = liberty.table(tables[0])
+            if len(v) != len(i1) or any(len(r) != len(i2) for r in v):
+                raise VerilogError(f"{kind} of {pin.args[0]} is not {len(i1)} x {len(i2)}", cell=cell)
+            i, j = len(i1) // 2, len(i2) // 2
+            found[kind] = (t.attrs.get("related_pin"), v[i][j], i1[i], i2[j], i, j)
+        if not found:
+            continue
+        if set(found) != {"setup_rising", "hold_rising"} or found["setup_rising"][0] != found["hold_rising"][0]:
+            raise VerilogError(f"{pin.args[0]} needs a setup_rising and a hold_rising on one clock", cell=cell)
+        clk, su, d, k, i, j = found["setup_rising"]
+        note = (f"fall_constraint at data slew {d:g} ns, clock slew {k:g} ns "
+                f"(index_1[{i}], index_2[{j}]: the middle of each table)")
+        out[pin.args[0]] = (clk, su, found["hold_rising"][1], note)
+    return out
+
+
+def module(cell, spec, paths=None, source=None, header=(), limits=None):
     """The Verilog of one cell. spec: logic.CellSpec; paths: delays() of the cell (none for a cell with
-    no arcs); source: the Liberty's name for the comment."""
-    paths = paths or {}
+    no arcs); source: the Liberty's name for the comment; limits: checks() of a domino cell."""
+    paths, limits = paths or {}, limits or {}
+    data = [p for p in spec.inputs if p != spec.clock] if spec.domino else []
+    if sorted(limits) != sorted(data) or any(x[0] != spec.clock for x in limits.values()):
+        raise VerilogError(f"setup and hold on {sorted(limits)} are not those of the domino inputs {data}",
+                           cell=cell)
     ports = spec.ports
     sup = sorted((p for p, k in ports.items() if k in POWER_KINDS), key=lambda p: (KIND_ORDER.index(ports[p]), p))
     sig = spec.outputs + spec.inputs
@@ -118,6 +157,9 @@ def module(cell, spec, paths=None, source=None, header=()):
                             f"        if ({liberty.sdf_cond(when)}) {path}"]
                 else:
                     out += [f"        // {rel} -> {y}: {note}", f"        {path}"]
+        for pin, (clk, su, ho, note) in sorted(limits.items()):
+            out += [f"        // {pin} falls no later than setup before {clk} rises and no sooner than hold after: {note}",
+                    f"        $setuphold (posedge {clk}, negedge {pin}, {su:.3f}, {ho:.3f});"]
         out.append("    endspecify")
     out += ["endmodule", "`endcelldefine", "", "`default_nettype wire", f"`endif  // {guard}", ""]
     return "\n".join(out)
@@ -145,7 +187,8 @@ def write(lib, out, header, middle=None):
     for cell in lib.cells:
         spec = logic.load_spec(lib.cell_toml(cell))
         paths = delays(top, cell, middle or s.for_kind(spec.kind).middle) if spec.arcs() else {}
-        texts[cell] = module(cell, spec, paths, f"{lib_path.name}", header)
+        limits = checks(top, cell) if spec.domino else {}
+        texts[cell] = module(cell, spec, paths, f"{lib_path.name}", header, limits)
     written = []
     for cell, text in texts.items():
         p = lib.verilog_path(out, cell)

@@ -7,8 +7,10 @@ its own site targe_t7site), with its schematic, LEF, Magic, Liberty and Verilog 
 are a later step of the plan), and has both libraries signed off.
 
 Built so far: inv_1, tap_1 and the dual-rail pass-transistor XOR cpl_xor2_1 in both libraries.
-The dual-rail domino full adder drd_fa_1 is drawn and retargeted (cells/drd_fa_1.py), but it is
-still too wide (31.28 um) to sit between the row's taps and stays out of both libraries.
+The dual-rail domino full adder drd_fa_1 is drawn and retargeted (cells/drd_fa_1.py, 29.44 um
+wide, clean in sign-off's drc and lvs in both templates), but stays out of both libraries: it is
+wider than the 27.14 um a routed row leaves between taps, and its characterisation does not yet
+fit CI's stage.
 signoff/pending lists every figure not met yet and every cell, view, row and fault of the plan not
 built yet.
 
