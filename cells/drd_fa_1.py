@@ -134,15 +134,11 @@ def half():
     h.vwire("CO", "jco", "track:ch", "track:OUT", layer="met1")
 
     # dc and ds from the inverters' contacts to the keepers' drains
-    h.vwire("dc", "cdc", "polycon", "track:n0")
-    h.vwire("dc", "kd2", "strip:zp", "track:p1")
-    h.vwire("dc", "kd2", "track:n0", "track:p1", layer="met1")
-    h.hwire("dc", "n0", "kd2", "cdc", layer="met1")
-
-    h.vwire("ds", "cds", "polycon", "track:n0")
-    h.vwire("ds", "ds1", "strip:zp", "track:p1")
-    h.vwire("ds", "ds1", "track:n0", "track:p1", layer="met1")
-    h.hwire("ds", "n0", "cds", "ds1", layer="met1")
+    for node, con, drain, a, b in (("dc", "cdc", "kd2", "kd2", "cdc"), ("ds", "cds", "ds1", "cds", "ds1")):
+        h.vwire(node, con, "polycon", "track:n0")
+        h.vwire(node, drain, "strip:zp", "track:p1")
+        h.vwire(node, drain, "track:n0", "track:p1", layer="met1")
+        h.hwire(node, "n0", a, b, layer="met1")
 
     # tree strip: ds's A.B.CI stack, then dc's tree
     h.col("tA0", "y1", "qB", "pB", "tB0", "cB0", "rB", "y2", "tC0", "f1", "tC1", "x3", "cB1", "tB1", "dcr",

@@ -1,6 +1,7 @@
 """Helpers that the characterisation tests share."""
 import re
 import shutil
+import subprocess
 
 import pytest
 
@@ -11,6 +12,18 @@ def need(tool):
     """A tool the check runs; its absence fails the test."""
     if shutil.which(tool) is None:
         pytest.fail(f"{tool} is not on PATH: this check cannot run without it")
+
+
+def sta_reads(tmp_path, lib_file, cell):
+    """OpenSTA's report of one cell of a Liberty file, read with no warning and no error."""
+    need("sta")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {lib_file}\nreport_lib_cell targe_t8__tt_025C_1v80/{cell}\nputs READ_DONE\nexit\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    out = run.stdout + run.stderr
+    assert run.returncode == 0 and "READ_DONE" in out, out
+    assert "warning" not in out.lower() and "error" not in out.lower(), out
+    return out
 
 
 def at(arc, table, slew, load):

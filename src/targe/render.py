@@ -224,6 +224,11 @@ class Renderer:
                             f"in no band", item=self.s.cell)
         return tr.y
 
+    def contact_y(self, col, net):
+        """The height of net's poly contact on col; the channel's row where none stands there."""
+        con = [p for p in self.s.polycons if p.col == col and p.net == net]
+        return self.polycon_y(con[0]) if con else self.t.polycon_y
+
     def add(self, **kw):
         self.features.append(Feature(**kw))
 
@@ -296,8 +301,7 @@ class Renderer:
             if key not in self.gate_poly:
                 raise DrawError(f"poly link {link.net} starts on {gcol}, where no gate of {link.net} stands",
                                 item=s.cell)
-            con = [p for p in s.polycons if p.col == link.cols[1] and p.net == link.net]
-            pc = self.polycon_y(con[0]) if con else t.polycon_y
+            pc = self.contact_y(link.cols[1], link.net)
             g = self.gate_poly[key]
             g[0], g[1] = min(g[0], pc - pad_y), max(g[1], pc + pad_y)
             left = _half(g[2])
@@ -468,8 +472,7 @@ class Renderer:
             half = self.R.nm(f"{w.layer}.width") // 2
             return (y - half, y + half)
         if end == "polycon":
-            con = [p for p in self.s.polycons if p.col == w.col and p.net == w.net]
-            y = self.polycon_y(con[0]) if con else t.polycon_y
+            y = self.contact_y(w.col, w.net)
             return (y - self.hl, y + self.hl)
         raise DrawError(f"unknown wire end '{end}'", item=f"{self.s.cell} wire {w.net}")
 

@@ -421,15 +421,21 @@ def float_figures(lines, head, nfets):
     return dict(ok=ok, peak=peak, held=held, kept=kept)
 
 
+def code_out(d, fields, what, seen):
+    """A line's (code, output), each pair once, with the fields it must hold."""
+    need(d, ("code", "out") + fields, what)
+    code, out = padded(d["code"], 3), DECK_OUT.get(d["out"])
+    if out is None or (code, out) in seen:
+        raise StudyError(f"{what}: output {d['out']} of {code} unknown or twice")
+    seen.add((code, out))
+    return code, out
+
+
 def static_figures(lines, head, nfets):
     vdd = head["vdd"]
     seen, ok, follow, band, error, slowest = set(), True, 0.0, 0.0, 0.0, None
     for d in lines:
-        need(d, ("code", "out", "before", "after", "changed", "settled"), "static")
-        code, out = padded(d["code"], 3), DECK_OUT.get(d["out"])
-        if out is None or (code, out) in seen:
-            raise StudyError(f"static: output {d['out']} of {code} unknown or twice")
-        seen.add((code, out))
+        code, out = code_out(d, ("before", "after", "changed", "settled"), "static", seen)
         before = evaluate(code_rails(code), nfets)[out]
         after = evaluate(code_rails(complement(code)), nfets)[out]
         ok &= within(d["before"], before, vdd) and within(d["after"], after, vdd) and d["settled"] == 1
@@ -464,11 +470,7 @@ def delay_figures(lines, head, nfets):
     vdd = head["vdd"]
     seen, ok, per_output = set(), True, {o: 0.0 for o in OUTPUTS}
     for d in lines:
-        need(d, ("code", "out", "before", "peak", "after", "rose"), "delay")
-        code, out = padded(d["code"], 3), DECK_OUT.get(d["out"])
-        if out is None or (code, out) in seen:
-            raise StudyError(f"delay: output {d['out']} of {code} unknown or twice")
-        seen.add((code, out))
+        code, out = code_out(d, ("before", "peak", "after", "rose"), "delay", seen)
         want = evaluate(code_rails(code), nfets)[out]
         ok &= within(d["before"], 0, vdd) and within(d["after"], want, vdd) and d["rose"] == want
         if want:
