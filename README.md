@@ -37,7 +37,8 @@ networkx, gdstk, matplotlib, pytest, klayout) with `python3`, or with the Python
 ## Layout of the tree
 
     src/targe/        the tool: geometry core, rules, templates, stick model, compaction, writers,
-                      retarget/ (plan, remap), char/ (characteriser, Liberty), views/ (Verilog)
+                      retarget/ (plan, remap), char/ (characteriser, Liberty), views/ (Verilog),
+                      path/ (a path of the library's cells timed by OpenSTA and by ngspice)
     views/t8, views/t7  committed LEF, Liberty, Verilog and CDL, equal to the rebuilt ones
     cells/NAME.py     a source cell's drawing; NAME.spice its schematic; NAME.toml its ports
     templates/        t8.toml (source rows), t7.toml (dense rows)
@@ -68,6 +69,7 @@ Per-cell targets remake one view alone, e.g. `make build/t8/gds/targe_t8__inv_1.
     make reports         # reports/area.md from the last sign-off
     make blocks          # build/block/tN: the dual-rail slice placed and routed (block/flow.tcl)
     make block-reports   # reports/block_tN.md and .png: timing at tt and ss, area, wire length
+    signoff sim signoff/t7.toml cpl_xor2_1_path --corner ss   # OpenSTA against ngspice on a path
 
 Each view lands in build/TEMPLATE/{gds,lef,cdl,mag,record}/. The retargeter reads only the t8
 record and the source schematic, never the cell's drawing code.
