@@ -6,9 +6,9 @@ much it matters, what was done, and the test or run that covers it now. R1 to R1
 design review's first round, R12 to R16 were found while building, S1 to S5 are the cases of the
 second review of the plan, R17 to R21 the review of the turn-2 changes, R22 to R40 the repairs
 that held-out cells, bad inputs and a mutation draw asked for, R41 to R43 on what the first
-dual-rail cell showed, and R44 on the first domino cell's characterisation. Tests are pytest's
-(``tests/FILE::TEST``); sign-off means ``signoff run`` on both libraries as ``make check`` runs it.
-A row whose part is not built yet names its row of signoff/pending.
+dual-rail cell showed, R44 on the first domino cell's characterisation, and R45 on timing a held
+pair. Tests are pytest's (``tests/FILE::TEST``); sign-off means ``signoff run`` on both libraries
+as ``make check`` runs it. A row whose part is not built yet names its row of signoff/pending.
 
 Severity: *high*, a cell that fails in silicon, in sign-off or in a block while the project's own
 checks pass; *medium*, a wrong figure, a budget broken or a flow that stops; *low*, an error that
@@ -292,3 +292,9 @@ is unclear or a file left behind.
      - Each value is taken back to the step of the window that it stands for, within the echo's
        precision, and a passing value on the failing side is refused.
      - test_domino.py::test_a_search_value_echoed_to_six_digits_is_taken_back_to_its_step
+   * - R45
+     - With a B pair held by case analysis, OpenSTA timed cpl_xor2_1's outputs from the A rail
+       that does not drive them: up to 38 % early.
+     - high
+     - Each product names both rails of every pair.
+     - sign-off's cpl_xor2_1_path rows

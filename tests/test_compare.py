@@ -737,7 +737,8 @@ def test_partner_rails_refuse_a_bad_legal(change, words):
 def test_complement_output_must_be_the_complement(tmp_path, monkeypatch):
     netlists = xor_table(monkeypatch, tmp_path)
     toml = tmp_path / "cells" / f"{XOR}.toml"
-    toml.write_text(toml.read_text().replace('X_N = "(A&B)|(A_N&B_N)"', 'X_N = "(A&B_N)|(A_N&B)"'))
+    toml.write_text(toml.read_text().replace('X_N = "(A&!A_N&B&!B_N)|(!A&A_N&!B&B_N)"',
+                                             'X_N = "(A&!A_N&!B&B_N)|(!A&A_N&B&!B_N)"'))
     with pytest.raises(TargeError, match="needs one output that is the complement of X; found none"):
         deck.plan_arc(compare.CPL_XOR2_1, netlists, TT)
 

@@ -2,7 +2,7 @@
 name = "cpl_xor2_1"
 kind = "cpl"
 kit_peer = "sky130_fd_sc_hd__xor2_1"
-function = { X = "(A&B_N)|(A_N&B)", X_N = "(A&B)|(A_N&B_N)" }
+function = { X = "(A&!A_N&!B&B_N)|(!A&A_N&B&!B_N)", X_N = "(A&!A_N&B&!B_N)|(!A&A_N&!B&B_N)" }
 legal = "(A^A_N) & (B^B_N)"
 
 [ports]
