@@ -275,7 +275,9 @@ is unclear or a file left behind.
      - test_dual_rail.py::test_opensta_reports_the_pairs_event_once,
        test_the_pairs_event_energy_is_counted_once
    * - R42
-     - The extracted cpl_xor2_1 misses the 10 % skew figure at ss: 17.3 % (t8) and 21.2 % (t7).
+     - The extracted cpl_xor2_1 misses the 10 % skew figure at ss: 17.3 % (t8) and 21.2 % (t7),
+       on the A-pair edges. On the B-pair edges, which the bench does not drive, both fail at tt
+       too, t7 included.
      - medium
      - None yet; listed with the measured figures.
      - sign-off's spec rows; t8:spec:cpl_xor2_1_skew, t7:spec:cpl_xor2_1_skew
