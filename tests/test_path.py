@@ -1,4 +1,3 @@
-"""The path bench: OpenSTA's arrival beside ngspice's delay on a path of the library's cells."""
 import numpy as np
 import pytest
 
