@@ -8,7 +8,7 @@ The block is the 4-bit dual-rail slice of `block/slice.py`, which computes x = a
 
 | item | value |
 | --- | --- |
-| commit | 9f307e2 with uncommitted changes |
+| commit | d560983 |
 | place and route | `make blocks` |
 | timing | `LIB=t7 CORNER=tt\|ss OUT=build/block/t7 openroad -exit -no_init block/sta.tcl` |
 | figures | `OUT=build/block/t7 openroad -exit -no_init block/figures.tcl` |
@@ -37,8 +37,8 @@ The slice has no flip-flops, so every timed path runs from an input port to an o
 
 | corner | Liberty | period (ns) | worst setup slack (ns) | worst hold slack (ns) | status |
 | --- | --- | --- | --- | --- | --- |
-| tt | targe_t7__tt_025C_1v80 | 2.0 | 0.610 | 0.981 | met |
-| ss | targe_t7__ss_100C_1v60 | 3.0 | 0.826 | 1.469 | met |
+| tt | targe_t7__tt_025C_1v80 | 2.0 | 0.606 | 0.981 | met |
+| ss | targe_t7__ss_100C_1v60 | 3.0 | 0.825 | 1.469 | met |
 
 A negative slack is a violation, and its row stays pending until the block meets the period.
 
@@ -54,16 +54,16 @@ Path Type: max
 -------------------------------------------------------------------------------
              0.0000    0.0000    0.0000   clock vclk (rise edge)
                        0.0000    0.0000   clock network delay (ideal)
-                       0.4000    0.4000 ^ input external delay
-   0.0178    0.1491    0.0984    0.4984 ^ sub (in)
-             0.1491    0.0000    0.4984 ^ inv_sub/A (targe_t7__inv_1)
-   0.0154    0.1165    0.1459    0.6443 v inv_sub/Y (targe_t7__inv_1)
-             0.1165    0.0004    0.6447 v xor_b_1/B_N (targe_t7__cpl_xor2_1)
-   0.0057    0.0547    0.1902    0.8349 v xor_b_1/X_N (targe_t7__cpl_xor2_1)
-             0.0547    0.0002    0.8351 v xor_p_1/B_N (targe_t7__cpl_xor2_1)
-   0.0050    0.0508    0.1553    0.9904 v xor_p_1/X (targe_t7__cpl_xor2_1)
-             0.0508    0.0000    0.9904 v x[1] (out)
-                                 0.9904   data arrival time
+                       0.4000    0.4000 v input external delay
+   0.0178    0.1269    0.0927    0.4927 v sub (in)
+             0.1269    0.0000    0.4927 v inv_sub/A (targe_t7__inv_1)
+   0.0154    0.1324    0.1466    0.6392 ^ inv_sub/Y (targe_t7__inv_1)
+             0.1324    0.0004    0.6396 ^ xor_b_1/B_N (targe_t7__cpl_xor2_1)
+   0.0057    0.0547    0.1988    0.8385 v xor_b_1/X_N (targe_t7__cpl_xor2_1)
+             0.0547    0.0002    0.8387 v xor_p_1/B_N (targe_t7__cpl_xor2_1)
+   0.0050    0.0508    0.1553    0.9940 v xor_p_1/X (targe_t7__cpl_xor2_1)
+             0.0508    0.0000    0.9940 v x[1] (out)
+                                 0.9940   data arrival time
 
              0.0000    2.0000    2.0000   clock vclk (rise edge)
                        0.0000    2.0000   clock network delay (ideal)
@@ -72,9 +72,9 @@ Path Type: max
                                  1.6000   data required time
 -------------------------------------------------------------------------------
                                  1.6000   data required time
-                                -0.9904   data arrival time
+                                -0.9940   data arrival time
 -------------------------------------------------------------------------------
-                                 0.6096   slack (MET)
+                                 0.6060   slack (MET)
 ```
 
 ### Worst setup path at ss
@@ -89,16 +89,16 @@ Path Type: max
 -------------------------------------------------------------------------------
              0.0000    0.0000    0.0000   clock vclk (rise edge)
                        0.0000    0.0000   clock network delay (ideal)
-                       0.6000    0.6000 ^ input external delay
-   0.0176    0.1991    0.1313    0.7313 ^ sub (in)
-             0.1991    0.0000    0.7313 ^ inv_sub/A (targe_t7__inv_1)
-   0.0153    0.1873    0.2355    0.9669 v inv_sub/Y (targe_t7__inv_1)
-             0.1873    0.0004    0.9672 v xor_b_1/B_N (targe_t7__cpl_xor2_1)
-   0.0057    0.0868    0.3344    1.3016 v xor_b_1/X_N (targe_t7__cpl_xor2_1)
-             0.0868    0.0002    1.3018 v xor_p_1/B_N (targe_t7__cpl_xor2_1)
-   0.0050    0.0796    0.2722    1.5740 v xor_p_1/X (targe_t7__cpl_xor2_1)
-             0.0796    0.0000    1.5740 v x[1] (out)
-                                 1.5740   data arrival time
+                       0.6000    0.6000 v input external delay
+   0.0176    0.2118    0.1522    0.7522 v sub (in)
+             0.2118    0.0000    0.7522 v inv_sub/A (targe_t7__inv_1)
+   0.0153    0.1802    0.2181    0.9703 ^ inv_sub/Y (targe_t7__inv_1)
+             0.1802    0.0004    0.9707 ^ xor_b_1/B_N (targe_t7__cpl_xor2_1)
+   0.0057    0.0868    0.3318    1.3025 v xor_b_1/X_N (targe_t7__cpl_xor2_1)
+             0.0868    0.0002    1.3027 v xor_p_1/B_N (targe_t7__cpl_xor2_1)
+   0.0050    0.0796    0.2722    1.5748 v xor_p_1/X (targe_t7__cpl_xor2_1)
+             0.0796    0.0000    1.5748 v x[1] (out)
+                                 1.5748   data arrival time
 
              0.0000    3.0000    3.0000   clock vclk (rise edge)
                        0.0000    3.0000   clock network delay (ideal)
@@ -107,9 +107,9 @@ Path Type: max
                                  2.4000   data required time
 -------------------------------------------------------------------------------
                                  2.4000   data required time
-                                -1.5740   data arrival time
+                                -1.5748   data arrival time
 -------------------------------------------------------------------------------
-                                 0.8260   slack (MET)
+                                 0.8252   slack (MET)
 ```
 
 ## Layout

@@ -8,7 +8,7 @@ The block is the 4-bit dual-rail slice of `block/slice.py`, which computes x = a
 
 | item | value |
 | --- | --- |
-| commit | 9f307e2 with uncommitted changes |
+| commit | d560983 |
 | place and route | `make blocks` |
 | timing | `LIB=t8 CORNER=tt\|ss OUT=build/block/t8 openroad -exit -no_init block/sta.tcl` |
 | figures | `OUT=build/block/t8 openroad -exit -no_init block/figures.tcl` |
@@ -38,7 +38,7 @@ The slice has no flip-flops, so every timed path runs from an input port to an o
 | corner | Liberty | period (ns) | worst setup slack (ns) | worst hold slack (ns) | status |
 | --- | --- | --- | --- | --- | --- |
 | tt | targe_t8__tt_025C_1v80 | 2.0 | 0.641 | 0.987 | met |
-| ss | targe_t8__ss_100C_1v60 | 3.0 | 0.887 | 1.481 | met |
+| ss | targe_t8__ss_100C_1v60 | 3.0 | 0.886 | 1.481 | met |
 
 A negative slack is a violation, and its row stays pending until the block meets the period.
 
@@ -54,12 +54,12 @@ Path Type: max
 -------------------------------------------------------------------------------
              0.0000    0.0000    0.0000   clock vclk (rise edge)
                        0.0000    0.0000   clock network delay (ideal)
-                       0.4000    0.4000 ^ input external delay
-   0.0176    0.1473    0.0973    0.4973 ^ sub (in)
-             0.1473    0.0000    0.4973 ^ inv_sub/A (targe_t8__inv_1)
-   0.0133    0.1031    0.1342    0.6314 v inv_sub/Y (targe_t8__inv_1)
-             0.1031    0.0002    0.6316 v xor_b_1/B_N (targe_t8__cpl_xor2_1)
-   0.0052    0.0466    0.1780    0.8097 v xor_b_1/X (targe_t8__cpl_xor2_1)
+                       0.4000    0.4000 v input external delay
+   0.0175    0.1253    0.0916    0.4916 v sub (in)
+             0.1253    0.0000    0.4916 v inv_sub/A (targe_t8__inv_1)
+   0.0133    0.1163    0.1344    0.6260 ^ inv_sub/Y (targe_t8__inv_1)
+             0.1164    0.0002    0.6262 ^ xor_b_1/B_N (targe_t8__cpl_xor2_1)
+   0.0052    0.0466    0.1835    0.8097 v xor_b_1/X (targe_t8__cpl_xor2_1)
              0.0466    0.0001    0.8098 v xor_p_1/B (targe_t8__cpl_xor2_1)
    0.0050    0.0473    0.1493    0.9591 v xor_p_1/X_N (targe_t8__cpl_xor2_1)
              0.0473    0.0000    0.9591 v x_n[1] (out)
@@ -89,16 +89,16 @@ Path Type: max
 -------------------------------------------------------------------------------
              0.0000    0.0000    0.0000   clock vclk (rise edge)
                        0.0000    0.0000   clock network delay (ideal)
-                       0.6000    0.6000 ^ input external delay
-   0.0174    0.1967    0.1297    0.7297 ^ sub (in)
-             0.1967    0.0000    0.7297 ^ inv_sub/A (targe_t8__inv_1)
-   0.0132    0.1639    0.2163    0.9460 v inv_sub/Y (targe_t8__inv_1)
-             0.1639    0.0002    0.9462 v xor_b_1/B_N (targe_t8__cpl_xor2_1)
-   0.0052    0.0697    0.3091    1.2553 v xor_b_1/X (targe_t8__cpl_xor2_1)
-             0.0697    0.0001    1.2555 v xor_p_1/B (targe_t8__cpl_xor2_1)
-   0.0050    0.0701    0.2571    1.5126 v xor_p_1/X_N (targe_t8__cpl_xor2_1)
-             0.0701    0.0000    1.5126 v x_n[1] (out)
-                                 1.5126   data arrival time
+                       0.6000    0.6000 v input external delay
+   0.0174    0.2091    0.1503    0.7503 v sub (in)
+             0.2091    0.0000    0.7503 v inv_sub/A (targe_t8__inv_1)
+   0.0132    0.1595    0.2013    0.9517 ^ inv_sub/Y (targe_t8__inv_1)
+             0.1595    0.0002    0.9519 ^ xor_b_1/B_N (targe_t8__cpl_xor2_1)
+   0.0052    0.0697    0.3050    1.2569 v xor_b_1/X (targe_t8__cpl_xor2_1)
+             0.0697    0.0001    1.2570 v xor_p_1/B (targe_t8__cpl_xor2_1)
+   0.0050    0.0701    0.2571    1.5142 v xor_p_1/X_N (targe_t8__cpl_xor2_1)
+             0.0701    0.0000    1.5142 v x_n[1] (out)
+                                 1.5142   data arrival time
 
              0.0000    3.0000    3.0000   clock vclk (rise edge)
                        0.0000    3.0000   clock network delay (ideal)
@@ -107,9 +107,9 @@ Path Type: max
                                  2.4000   data required time
 -------------------------------------------------------------------------------
                                  2.4000   data required time
-                                -1.5126   data arrival time
+                                -1.5142   data arrival time
 -------------------------------------------------------------------------------
-                                 0.8874   slack (MET)
+                                 0.8858   slack (MET)
 ```
 
 ## Layout
