@@ -211,3 +211,13 @@ def test_the_path_deck_measures_one_inverter_as_its_liberty_table(tmp_path):
     spice = {r.out_edge: r.spice_ns for r in rows}
     assert spice["fall"] == pytest.approx(table["fall"], rel=0.02)
     assert spice["rise"] == pytest.approx(table["rise"], rel=0.02)
+
+
+def test_the_bench_command_fails_without_signoffs_settings_or_its_liberty(tmp_path, monkeypatch, capsys):
+    from targe.path.__main__ import main
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert main(["t7", "--corner", "tt"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+    with pytest.raises(PathError, match="Liberty not found"):
+        sta.run(tmp_path, chain("targe_t7", "inv_1", 1, *POINT), tmp_path / "none.lib")
