@@ -17,7 +17,7 @@ class Instance:
 
 
 @dataclass
-class Path:
+class TimingPath:
     library: str           # targe_t7
     instances: list
     start: str             # the input port that moves
@@ -62,11 +62,11 @@ def xor_chain(library, fanouts=(1, 4), slew_ns=0.1225, load_pf=0.005):
                       Instance(f"on{s}", "inv_1", {"A": yn, "Y": f"outn{s}"})]
         ends += [f"out{s}", f"outn{s}"]
     cases = [{"b1": b1, "b1n": 1 - b1, "b2": b2, "b2n": 1 - b2} for b1 in (0, 1) for b2 in (0, 1)]
-    return Path(library, instances, "in", ["b1", "b1n", "b2", "b2n"], ends, cases, slew_ns, load_pf)
+    return TimingPath(library, instances, "in", ["b1", "b1n", "b2", "b2n"], ends, cases, slew_ns, load_pf)
 
 
 def chain(library, cell, stages, slew_ns, load_pf):
     """stages inverting cells of one kind in a row, from input in to output out."""
     nets = ["in", *(f"n{k}" for k in range(1, stages)), "out"]
     instances = [Instance(f"s{k}", cell, {"A": nets[k], "Y": nets[k + 1]}) for k in range(stages)]
-    return Path(library, instances, "in", [], ["out"], [{}], slew_ns, load_pf)
+    return TimingPath(library, instances, "in", [], ["out"], [{}], slew_ns, load_pf)

@@ -7,6 +7,7 @@ from . import PathError
 
 # an output is settled within this share of vdd of a rail
 SETTLED = 0.02
+NS = 1e-9
 
 
 @dataclass(frozen=True)
@@ -72,10 +73,9 @@ def delays(time, waves, start, ends, windows, vdd):
     if not (vdd > 0 and math.isfinite(vdd)):
         raise PathError(f"vdd {vdd!r} is not a voltage")
     half = vdd / 2
-    t_scale = 1e-9
     out = []
     for case, edge, t0, t1 in windows:
-        lo, hi = t0 * t_scale, t1 * t_scale
+        lo, hi = t0 * NS, t1 * NS
         trig = crossings(time, waves[start], half, lo, hi)
         if len(trig) != 1:
             raise PathError(f"case {case}, {start} {edge}: {len(trig)} crossings of {half:g} V, not one")
@@ -86,7 +86,7 @@ def delays(time, waves, start, ends, windows, vdd):
                 raise PathError(f"case {case}, {start} {edge}: {end} goes from {np.interp(lo, time, v):.3g} V "
                                 f"to {np.interp(hi, time, v):.3g} V, not from one settled rail to the other")
             targ = crossings(time, v, half, lo, hi)
-            delay = (targ[-1] - trig[0]) / t_scale
+            delay = (targ[-1] - trig[0]) / NS
             if delay <= 0:
                 raise PathError(f"case {case}, {start} {edge}: {end} crosses {-delay:.4g} ns before {start}")
             out.append(Edge(case, edge, end, "rise" if after else "fall", delay))
